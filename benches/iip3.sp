@@ -1,0 +1,19 @@
+iris_lna two-tone IIP3
+.include ../circuits/lna_analog.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* two tones of -30 dBm available power each, 20 mV open-circuit
+VTONE1 tone 0 dc 0 sin(0 20m 1.0e9)
+VTONE2 src tone dc 0 sin(0 20m 1.1e9)
+.include env/rf_env.spice
+.include env/analog_static.spice
+
+.control
+set num_threads=1
+save outp outn
+tran 5p 50n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata iip3.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,32 @@
+iris_lna start-up from a supply ramp, fast charge held off
+.include ../circuits/lna_analog.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include env/rf_fixture.spice
+
+* both rails ramp from 0 V in 200 ns; every node starts at 0 V
+VDDA vdda 0 pwl(0 0 200n {vdd})
+VDDD vddd 0 pwl(0 0 200n {vddd})
+VSRC src 0 dc 0
+XFIX src brd rfin outp outn rf_fixture
+
+* PD held through the ramp and released at 300 ns, FC low throughout,
+* so S_OUT, S_BN, S_BP and the VBP preset never act
+VPD pd_src 0 pwl(0 0 200n {vddd} 300n {vddd} 300.05n 0)
+XBPD pd_src 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
+XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
+BIREF vdda iref i=50u*(1 - v(pd_src)/vddd)
+RIREF vdda iref 1meg
+XDUT vdda 0 rfin outp outn iref pd_in fc_in lna_analog
+
+.control
+set num_threads=1
+save outp outn xdut.xcmfb.vcmt
+tran 100p 1300n uic
+let errp = abs(v(outp) - v(xdut.xcmfb.vcmt))
+let errn = abs(v(outn) - v(xdut.xcmfb.vcmt))
+meas tran outp_error avg errp from=1250n to=1300n
+meas tran outn_error avg errn from=1250n to=1300n
+let cm_error_mv = 500*(outp_error + outn_error + abs(outp_error - outn_error))
+print cm_error_mv
+.endc
+.end

@@ -1,0 +1,62 @@
+* lna_bias: reference mirrors, bias diodes and control inverters
+
+.subckt lna_bias VDDA VSS IREF PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB
+
+* control inverters on VDDA
+XIPDBN PDB PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPDBP PDB PD_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIPDN PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIPDP PD PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* FCB drives the 10 um S_OUT gate, so this pair is twice the size
+XIFCBN FCB FC_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIFCBP FCB FC_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIFCN FC FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIFCP FC FCB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference diode, 50 uA from the IREF pin
+* L = 0.5 um in every mirror for output resistance and matching
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PMOS reference, 1:1
+XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VBCG: 1/10 copy of M_CG over ten R_SRC units, 150 uA
+XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS4 NS3 NS4 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS5 NS4 NS5 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS6 NS5 NS6 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS7 NS6 NS7 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS8 NS7 NS8 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS9 NS8 NS9 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+
+* VBN: 1/10 copy of M_CSN at 300 uA; the core runs near 11x by its higher VDS
+XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=21.16
+
+* VBP0: 1/10 copy of M_CSP, the open-loop preset. 280 uA rather than 300,
+* because the diode's larger |VDS| would otherwise preset the core PMOS
+* about 10% above its settled current at ss_cold.
+XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2
++ ad=4.35 as=8.7 pd=15.58 ps=31.16
+
+* VTAIL: own diode, keeps pin noise off the OTA tail, 50 uA
+XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNT VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* power-down clamps
+XSREF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCG VBCG PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBP VBP0 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends lna_bias

@@ -1,0 +1,39 @@
+`timescale 1ns/1ps
+
+// Sequencer behind the kit clock gate, which holds the internal clock low while pd is high
+module lna_seq #(
+    parameter int CHARGE_CYCLES = 4,
+    parameter int SETTLE_CYCLES = 6
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic pd,
+    output logic bias_pd,
+    output logic fc,
+    output logic ready
+);
+
+    logic gate;
+    logic gclk;
+
+    assign gate = ~pd;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (gate),
+        .GCLK (gclk)
+    );
+
+    lna_seq_core #(
+        .CHARGE_CYCLES (CHARGE_CYCLES),
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) core (
+        .gclk    (gclk),
+        .rst_n   (rst_n),
+        .pd      (pd),
+        .bias_pd (bias_pd),
+        .fc      (fc),
+        .ready   (ready)
+    );
+
+endmodule

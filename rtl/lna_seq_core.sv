@@ -1,0 +1,54 @@
+`timescale 1ns/1ps
+
+// Wake-up sequencer of iris_lna, run from the gated 50 MHz clock.
+// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the fast-charge
+// switch closed and READY low. After release, two flops absorb a runt first clock edge, then a
+// counter walks the charge and settle steps and raises READY. The second synchroniser flop is the
+// bias_pd register itself, so the bias comes up one cycle earlier than a separate output register
+// would allow. With six settle cycles READY rises 220 to 240 ns after release.
+
+module lna_seq_core #(
+    parameter int CHARGE_CYCLES = 4,
+    parameter int SETTLE_CYCLES = 6
+) (
+    input  logic gclk,
+    input  logic rst_n,
+    input  logic pd,
+    output logic bias_pd,
+    output logic fc,
+    output logic ready
+);
+
+    localparam int LAST_STEP = CHARGE_CYCLES + SETTLE_CYCLES - 1;
+    localparam int COUNT_BITS = $clog2(LAST_STEP + 1);
+
+    logic                  reset;
+    logic                  armed;
+    logic [COUNT_BITS-1:0] count;
+
+    assign reset = pd | ~rst_n;
+
+    always_ff @(posedge gclk or posedge reset) begin
+        if (reset) begin
+            armed   <= 1'b0;
+            bias_pd <= 1'b1;
+            fc      <= 1'b1;
+            ready   <= 1'b0;
+            count   <= '0;
+        end else begin
+            // reset synchroniser
+            armed   <= 1'b1;
+            bias_pd <= ~armed;
+
+            // charge and settle
+            if (!bias_pd && !ready) begin
+                count <= count + 1'b1;
+                if (count == COUNT_BITS'(CHARGE_CYCLES - 1))
+                    fc <= 1'b0;
+                if (count == COUNT_BITS'(LAST_STEP))
+                    ready <= 1'b1;
+            end
+        end
+    end
+
+endmodule
