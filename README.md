@@ -67,16 +67,18 @@ Icarus Verilog, Yosys with `read_slang`, Tcl 8.6 and GNU make, and the sky130A k
 (default `/opt/pdk`). `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is on the open list.
 
-Run the whole macro waking up from power-down and amplifying a -30 dBm 1 GHz tone at the typical
-corner, which prints READY's time and the gain:
+On a fresh machine two commands do all the set-up and the work. The first runs the whole macro
+waking up from power-down and amplifying a -30 dBm 1 GHz tone at the typical corner, and prints
+READY's time and the gain:
 
-    make demo
+    bash .ci/run demo
 
-Run the tests, which is what CI runs (`.ci/run` installs make and Tcl where they are missing, then
-calls this): everything is built, `signoff run` runs whole, the open list is printed, and the
-measurement scripts' own tests close with a count.
+The second runs the tests, which is what CI runs. It builds everything, runs `signoff run` whole,
+prints the open list, and ends with the measurement scripts' own tests and their count:
 
-    make check
+    bash .ci/run
+
+Both install make and Tcl where they are missing, then call `make demo` and `make check`.
 
 While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`.
 
