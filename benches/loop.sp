@@ -8,11 +8,12 @@ VSRC src 0 dc 0
 IREF vdda iref 50u
 RIREF vdda iref 1meg
 XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
+XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
 
 * lna_analog with the loop opened between VBP and the replica gate VBPR:
 * the inductor keeps the DC loop closed, the capacitor injects the test signal
-xbias vdda 0 iref pd_in fc_in vbcg vbn vbp0 vtail pd pdb fc fcb lna_bias
+xbias vdda 0 iref pd_in cs_pd_in fc_in vbcg vbn vbp0 vtail pd pdb fc fcb lna_bias
 xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb vbp vbpr lna_cmfb
 xcore vdda 0 rfin outp outn vbcg vbn vbp fc fcb lna_core
 LBRK vbp vbpr 1k
@@ -36,14 +37,10 @@ CWPDB pdb 0 15f
 set num_threads=1
 ac dec 40 1e3 1e10
 let t = -v(vbp)/v(vbpr)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-meas ac dc_gain_db find vdb(vbp) at=1e3
-meas ac ugf_hz when tmag=1 fall=1
-meas ac ph_ugf find tph when tmag=1 fall=1
-let pm_deg = 180 + ph_ugf
-print pm_deg
-let tmag180 = tmag
-meas ac gm_freq when tph=-180 fall=1
+let t_re = real(t)
+let t_im = imag(t)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat t_re t_im
 .endc
 .end

@@ -8,30 +8,23 @@ VSRC src 0 dc 0 ac 1
 
 .control
 set num_threads=1
-noise v(outp,outn) vsrc lin 1 1e9 1e9 1
+noise v(outp,outn) vsrc lin 3 0.9e9 1.1e9 1
 setplot noise1
 
-* Noise factor against a source at 290 K. ngspice heats RSRC to the
-* corner temperature, so its own noise is taken out and 4kT0*50 put back.
-let gain2 = (onoise_spectrum/inoise_spectrum)^2
-let source290 = 4*1.380649e-23*290*50*gain2
-let added = onoise_spectrum^2 - onoise_r.xfix.rsrc^2
-let total = source290 + added
-let nf_db = 10*log10(total/source290)
-print nf_db
-
-* contributors, as shares of the output noise power
-let share_source = source290/total
-let share_mcg = onoise.m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8^2/total
-let share_mcsn = onoise.m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8^2/total
-let share_mcsp = onoise.m.xdut.xcore.xmcsp.msky130_fd_pr__pfet_01v8^2/total
-let share_rcg = (onoise_r.xdut.xcore.xrcg.x0.rbody^2 + onoise_r.xdut.xcore.xrcg.x0.rhead^2)/total
-let share_rsrc = (onoise_r.xdut.xcore.xrsrc.x0.rbody^2 + onoise_r.xdut.xcore.xrsrc.x0.rhead^2)/total
-let share_rcs = (onoise_r.xdut.xcore.xrcs.x0.rbody^2 + onoise_r.xdut.xcore.xrcs.x0.rhead^2)/total
-let share_rbn = (onoise_r.xdut.xcore.xrbn.x0.rbody^2 + onoise_r.xdut.xcore.xrbn.x0.rhead^2)/total
-let share_rbp = (onoise_r.xdut.xcore.xrbp.x0.rbody^2 + onoise_r.xdut.xcore.xrbp.x0.rhead^2)/total
-let share_mixer = (onoise_r.xfix.rmp^2 + onoise_r.xfix.rmn^2)/total
-let share_rest = 1 - share_source - share_mcg - share_mcsn - share_mcsp - share_rcg - share_rsrc - share_rcs - share_rbn - share_rbp - share_mixer
-print share_source share_mcg share_mcsn share_mcsp share_rcg share_rsrc share_rcs share_rbn share_rbp share_mixer share_rest
+* output noise density of each contributor; the source resistor first,
+* since the post script takes its noise out and puts 4kT0*50 back
+let n_source = onoise_r.xfix.rsrc
+let n_mcg = onoise.m.xdut.xcore.xmcg.msky130_fd_pr__nfet_01v8
+let n_mcsn = onoise.m.xdut.xcore.xmcsn.msky130_fd_pr__nfet_01v8
+let n_mcsp = onoise.m.xdut.xcore.xmcsp.msky130_fd_pr__pfet_01v8
+let n_rcg = sqrt(onoise_r.xdut.xcore.xrcg.x0.rbody^2 + onoise_r.xdut.xcore.xrcg.x0.rhead^2)
+let n_rsrc = sqrt(onoise_r.xdut.xcore.xrsrc.x0.rbody^2 + onoise_r.xdut.xcore.xrsrc.x0.rhead^2)
+let n_rcs = sqrt(onoise_r.xdut.xcore.xrcs.x0.rbody^2 + onoise_r.xdut.xcore.xrcs.x0.rhead^2)
+let n_rbn = sqrt(onoise_r.xdut.xcore.xrbn.x0.rbody^2 + onoise_r.xdut.xcore.xrbn.x0.rhead^2)
+let n_rbp = sqrt(onoise_r.xdut.xcore.xrbp.x0.rbody^2 + onoise_r.xdut.xcore.xrbp.x0.rhead^2)
+let n_mixer = sqrt(onoise_r.xfix.rmp^2 + onoise_r.xfix.rmn^2)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum inoise_spectrum n_source n_mcg n_mcsn n_mcsp n_rcg n_rsrc n_rcs n_rbn n_rbp n_mixer
 .endc
 .end

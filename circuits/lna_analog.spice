@@ -1,8 +1,8 @@
 * lna_analog: core, replica-bias loop and bias, with estimated wire loads
 
-.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN FC_IN
+.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN
 
-xbias VDDA VSS IREF PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB lna_bias
+xbias VDDA VSS IREF PD_IN CS_PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB lna_bias
 xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB VBP VBP lna_cmfb
 xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB lna_core
 

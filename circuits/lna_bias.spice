@@ -1,12 +1,16 @@
 * lna_bias: reference mirrors, bias diodes and control inverters
 
-.subckt lna_bias VDDA VSS IREF PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB
+.subckt lna_bias VDDA VSS IREF PD_IN CS_PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB
 
 * control inverters on VDDA
 XIPDBN PDB PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIPDBP PDB PD_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIPDN PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIPDP PD PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XICSBN CSPDB CS_PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XICSBP CSPDB CS_PD_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XICSN CSPD CSPDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XICSP CSPD CSPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * FCB drives the 10 um S_OUT gate, so this pair is twice the size
 XIFCBN FCB FC_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIFCBP FCB FC_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,12 +44,13 @@ XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=
 XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=21.16
 
-* VBP0: 1/10 copy of M_CSP, the open-loop preset. 280 uA rather than 300,
+* VBP0: 1/5 copy of M_CSP, the open-loop preset. 560 uA rather than 600,
 * because the diode's larger |VDS| would otherwise preset the core PMOS
-* about 10% above its settled current at ss_cold.
-XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2
-+ ad=4.35 as=8.7 pd=15.58 ps=31.16
+* about 10% above its settled current at ss_cold. The 1/5 scale is for
+* speed: this sink alone pulls VBP, C_CC and C_CP down from VDDA at wake-up.
+XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=4 ad=4.06 as=8.12 pd=15.16 ps=28.74
+XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4
++ ad=8.7 as=13.05 pd=31.16 ps=46.74
 
 * VTAIL: own diode, keeps pin noise off the OTA tail, 50 uA
 XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -54,9 +59,13 @@ XMNT VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 * power-down clamps
 XSREF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSCG VBCG PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSBN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 XST VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSBP VBP0 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The CS lines follow CS_PD, which the sequencer holds high in power-down
+* and for the first charge cycles. Both clamps then hold against their
+* running diode currents, 300 and 560 uA.
+XSBN VBN CSPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBP VBP0 CSPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends lna_bias

@@ -26,22 +26,38 @@ XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 XMPR VCSR VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4
 + ad=8.7 as=13.05 pd=31.16 ps=46.74
 
-* five-transistor OTA, VCSR on the diode side so that VBP rises with VCSR
-* the pair runs near weak inversion to keep its tail low and M2 saturated
-XM1 NDIO VCSR NTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 VBP VCMT NTAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* wide loads keep VSG near 0.8 V, so M1 keeps its VDS with VCSR high
-XM3 NDIO NDIO VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=13.16 ps=26.32
-XM4 VBP NDIO VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=13.16 ps=26.32
-* 40 uA against the 50 uA VTAIL diode
-XM5 NTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level shift: NMOS followers take both inputs down by a VGS
+* VBP must reach 0.45 V at ss, -40 C and low resistance, while VCMT is
+* 1.27 V there, so no NMOS-input pair fits between them. The followers
+* are large and run into matched resistors rather than current sinks,
+* because any mismatch here is an OTA offset and moves OUTN with it.
+XMF1 VDDA VCSR NSP VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+XMF2 VDDA VCMT NSM VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+* 60 kohm, 5 to 15 uA over the corners; opened in power-down
+XRF1 NSP NRF1 VSS sky130_fd_pr__res_high_po_0p35 l=55
+XRF2 NSM NRF2 VSS sky130_fd_pr__res_high_po_0p35 l=55
+XSF1 NRF1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF2 NRF2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dominant pole, referred to VDDA like the PMOS gates
-XCC VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* five-transistor OTA, PMOS pair, shifted VCSR on the diode side so that
+* VBP rises with VCSR
+XM1 NDIO NSP NTAIL VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
+XM2 VBP NSM NTAIL VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
+XM3 NDIO NDIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+XM4 VBP NDIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+* 40 uA tail, mirrored from VTAIL through a PMOS diode
+XM5 NTAIL VTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTP VTP VTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTN VTP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP VTP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dominant pole, referred to VDDA like the PMOS gates; 3 pF, because
+* the VBP0 sink must also pull it down at wake-up
+XCC VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * preset to VBP0 while charging, and VBP to VDDA in power-down
-XSPN VBP FC VBP0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPP VBP FCB VBP0 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPN VBP FC VBP0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSPP VBP FCB VBP0 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSPD VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lna_cmfb

@@ -10,6 +10,9 @@ XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10
 XRCG VDDA OUTP VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 * 270 ohm keeps RFIN near 0.4 V, so VBCG clears VDDA by 0.25 V at ss_cold
 XRSRC RFIN VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+* OUTN trim, 250 fF: OUTP lags OUTN by 6 degrees at 1 GHz, and this pole
+* on the low-impedance OUTN gives the CS path the same lag
+XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * gate bypass, 3.2 pF against the 600 ohm bias diode
 XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -37,13 +40,21 @@ XRCS OUTN NCS VSS sky130_fd_pr__res_high_po_5p73 l=0.7
 XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * fast-charge switches
-* S_BN and S_BP short the gate resistors while charging
-XSBN VBN FC GN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSBP VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S_OUT ties OUTN to OUTP; PMOS because both sit at VDDA in power-down
-XSOUT OUTP FCB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
+* S_BN and S_BP short the gate resistors while charging, so the gates
+* follow VBN and VBP0 as the CS lines come up from VSS and VDDA. They
+* cannot hold a gate that RFIN pushes past its line: at ss, -40 C an NMOS
+* switch at 0.84 V is off, so the sequencer keeps the CS lines down until
+* RFIN has settled.
+XSBN VBN FC GN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSBP VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* S_OUT ties OUTN to OUTP. A transmission gate, because both sit at VDDA in
+* power-down, but OUTN falls near VSS while the bias comes up, where a
+* PMOS alone is off at ss, -40 C.
+XSOUTP OUTP FCB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSOUTN OUTP FC OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends lna_core

@@ -26,18 +26,27 @@ M_CSN and M_CSP) sits at the core's VDS, and the five-transistor OTA
 drives VBP until the replica's drain equals VCMT. The core PMOS takes VBP
 through R_BP, so both outputs sit near VDDA - I_CG R_CG.
 
+The OTA has a PMOS input pair behind two NMOS source followers. VBP must
+reach 0.45 V at ss, 1.62 V, -40 C with low resistance, while VCMT is
+1.27 V there, and no NMOS-input pair fits between those two levels. The
+followers run into matched 60 kohm resistors, which are opened in
+power-down.
+
 Power-down and wake-up
 ----------------------
 
 PD high holds every flop of the sequencer in reset and the kit clock
 gate stops its clock. bias_pd then grounds IREF and every NMOS gate line
-and lifts every PMOS gate line to VDDA, and fc closes S_OUT, which holds
-OUTN at OUTP and keeps C_CS charged near its working level. On release
-two flops absorb a runt first edge, then four charge cycles run with the
-bias on and fc high (S_BN and S_BP short the gate resistors, and the OTA
-output is preset to VBP0), and six settle cycles follow with fc low
-before READY rises. READY comes 220 ns after release when PD falls just
-before a CLK edge and 240 ns when it falls just after one.
+and lifts every PMOS gate line to VDDA, cs_pd holds VBN at VSS and VBP0 at
+VDDA, and fc closes S_OUT, which holds OUTN at OUTP and keeps C_CS charged
+near its working level. On release two flops absorb a runt first edge.
+Then the bias comes up with the CS pair still held off for three cycles,
+while the CG stage brings RFIN and the DC block to their level. cs_pd
+falls and the CS lines rise from below for two more cycles with fc high,
+so S_BN and S_BP tie the CS gates to VBN and VBP0 and the OTA output is
+preset to VBP0. Six settle cycles follow with fc low before READY rises.
+READY comes 240 ns after release when PD falls just before a CLK edge and
+260 ns when it falls just after one.
 
 The largest DC block that the board may put in front of RFIN is 100 pF.
 A larger one leaves RFIN charging through the source and R_SRC when
@@ -96,12 +105,37 @@ Timestep too small in the macro benches
 PMOS overshoot at ss_cold
    The VBP0 diode sits at |VDS| = VSG while the core PMOS has 0.45 V, so
    the preset gave 9.8% of PMOS overshoot at ss_cold against 10% allowed.
-   The VBP0 current was cut from 300 to 280 uA, and overshoot is now 7.6%.
+   The VBP0 current was cut by 7%.
 
 READY margin at ss_cold
    With five settle cycles the output common mode settled 4 ns before
-   READY at ss_cold. A sixth cycle gives 19 ns, and READY still rises
-   240 ns after release at the latest.
+   READY at ss_cold. A sixth cycle was added.
+
+OTA out of headroom at a crossing of the ranges
+   The crossing runs (ss at 1.62 V and -40 C with low resistance) found
+   the first OTA, an NMOS pair with PMOS loads, with its output device at
+   34 mV of VDS, and the start-up bench read 26.8 mV of common-mode error
+   against 20 mV. A narrow NMOS pair only traded VDS for VDSAT. The OTA
+   now has a PMOS pair behind NMOS followers, and that crossing reads
+   4 mV. It is kept as two rows, startup_ss_cold_res_low and
+   loop_pm_ss_cold_res_low.
+
+CS gates pushed by RFIN at wake-up
+   With the new OTA the wake bench at ss_cold read 17% PMOS overshoot,
+   then 65% NMOS overshoot once S_OUT was mended (below). Three causes
+   were found in turn. The VBP0 sink had to pull VBP, C_CC and C_CP down
+   from VDDA, and VBP lagged VBP0 by 0.3 V, so the VBP0 copy is now 1/5
+   (560 uA), C_CC is 3 pF and the preset switches are 10 um. S_OUT was a
+   PMOS alone, which is off at ss, -40 C once OUTN falls below about
+   1 V, and OUTN fell to 4 mV while the NMOS came up first; it is now a
+   transmission gate. Last, RFIN rises 0.37 V while the DC block charges,
+   and C_CN couples that into the NMOS gate. S_BN cannot hold the gate,
+   because an NMOS switch at 0.84 V with its gate at 1.62 V is off at ss
+   and -40 C, whatever its width (40 um and a 1.5 kohm R_BN were tried).
+   The sequencer now keeps the CS lines down for three cycles while RFIN
+   settles, and the gates then rise from below, where S_BN conducts. The
+   worst overshoot is now about 1%, with READY 42 ns after settling at
+   ss_cold.
 
 DC block of 1 nF
    With a 1 nF DC block the wake bench at tt settled 386 ns after release
@@ -114,12 +148,14 @@ Tone gain of a silent input
    own AC level. It now also needs a microvolt at the tone.
 
 Common-mode offset with mismatch
-   With 20 mismatch samples the largest offset of OUTN or OUTP from VCMT
-   was 51.5 mV at ss_hot with 1/10 replicas. The core's output resistance,
-   about 180 ohm, turns the replica's current error into an OUTN offset.
-   Attempts so far, each against the 20 mV row: 1/10 replicas, 51.5 mV;
-   1/5 replicas, 28.6 mV at ss_hot; an OTA pair of four times the area,
-   27.1 mV and 6 dB less loop gain at ss_cold, so it was taken back. The
-   whole run with 1/5 replicas reads 31.3 mV at ss_cold. The row stays
-   open. Sensing the core's OUTN in the loop would remove the cause, but
-   it changes the architecture and needs its own review first.
+   With 20 mismatch samples at each corner the largest offset of OUTN or
+   OUTP from VCMT is well above the 20 mV row. The core's output
+   resistance, about 180 ohm, turns the replica's current error into an
+   OUTN offset, near 25 mV for one sigma. Attempts, each against the 20 mV
+   row: 1/10 replicas, 51.5 mV at ss_hot; 1/5 replicas, 28.6 mV at ss_hot
+   (31.3 mV at ss_cold in the whole run); an OTA pair of four times the
+   area, 27.1 mV, with 6 dB less loop gain at ss_cold, so it was taken
+   back. After the OTA change above, one sample at tt reads 61 mV, from the
+   replica alone (VCSR is within 3 mV of VCMT there). The row stays open.
+   Sensing the core's OUTN in the loop would remove the cause, but it
+   changes the architecture and needs its own review first.

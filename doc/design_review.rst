@@ -59,32 +59,36 @@ or row now covers it.
      - Fast charge from VCMT pulled the replica node down, the OTA left its
        input range and OUTN was 135 mV low when READY was due.
      - blocks wake_time
-     - S_OUT joins OUTN to OUTP, and VCMT only feeds an OTA gate. The wake
-       bench prints VCMT through the charge step.
+     - S_OUT joins OUTN to OUTP, and VCMT only feeds an OTA gate. S_OUT is
+       a transmission gate, because a PMOS alone is off at ss, -40 C once
+       OUTN falls. The wake bench prints VCMT through the charge step.
      - wake bench, from C_CS at 0 V and from C_CS charged
    * - R7
      - RFIN's step at wake-up reached both CS gates through the coupling
        capacitors, and the 40 uA OTA slewed for at least 88 ns.
      - blocks wake_overshoot
      - S_BN and S_BP short the gate resistors while charging and the OTA
-       output is preset to VBP0. The preset was later set 7% low (see the
-       design notes), and the worst PMOS overshoot is 7.6% at ss_cold.
+       output is preset to VBP0. At ss, -40 C an NMOS switch at 0.84 V is
+       off, so the sequencer also holds the CS lines down for three cycles
+       while RFIN settles (see the design notes). The worst overshoot is
+       about 1%.
      - wake bench, NMOS and PMOS overshoot printed apart
    * - R8
      - READY could rise 40 ns before the output settled while the wake row
        still passed, because no row read READY.
      - READY early and unseen
      - wake_ns is the later of READY and settling, and ready_margin_ns is
-       a row of its own. Six settle cycles keep it near 19 ns at ss_cold.
+       a row of its own. READY rises 240 to 260 ns after release, more
+       than 40 ns after settling at every corner.
      - wake bench with PD just after and just before a CLK edge, row
        ready_margin (at least 0 ns, every corner)
    * - C1
      - With no largest DC-block value, a 1 nF block still charges through
        100 ohm when READY rises, and OUTP sits well below its final level.
      - blocks wake_time for some boards
-     - The pin table and datasheet give 100 pF as the largest DC block,
-       and every bench uses 100 pF. A wake run at tt with 1 nF is recorded
-       in the design notes.
+     - The pin table gives 100 pF as the largest DC block, and every bench
+       uses 100 pF. A wake run at tt with 1 nF settled 386 ns after
+       release, as the case said it would.
      - every bench's fixture; one wake run with 1 nF outside CI
    * - C2
      - The loop senses only the replica, so replica mismatch moves OUTN
@@ -92,8 +96,9 @@ or row now covers it.
        mismatch.
      - margin on M_CSP headroom and common mode
      - Rows with 20 mismatch samples at every corner were added. The
-       replicas went from 1/10 to 1/5. The common-mode row is still
-       missed and stands in the open list.
+       replicas went from 1/10 to 1/5. The M_CSP margin and gain rows are
+       met, and the common-mode row is missed (about 25 mV for one sigma)
+       and stands in the open list.
      - op and ac benches with mismatch, rows csp_vds_margin_mismatch,
        cm_error_mismatch and gain_mismatch
    * - C3

@@ -2,13 +2,15 @@
 
 // Sequencer behind the kit clock gate, which holds the internal clock low while pd is high
 module lna_seq #(
-    parameter int CHARGE_CYCLES = 4,
+    parameter int HOLD_CYCLES = 3,
+    parameter int CHARGE_CYCLES = 5,
     parameter int SETTLE_CYCLES = 6
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
     output logic bias_pd,
+    output logic cs_pd,
     output logic fc,
     output logic ready
 );
@@ -25,6 +27,7 @@ module lna_seq #(
     );
 
     lna_seq_core #(
+        .HOLD_CYCLES   (HOLD_CYCLES),
         .CHARGE_CYCLES (CHARGE_CYCLES),
         .SETTLE_CYCLES (SETTLE_CYCLES)
     ) core (
@@ -32,6 +35,7 @@ module lna_seq #(
         .rst_n   (rst_n),
         .pd      (pd),
         .bias_pd (bias_pd),
+        .cs_pd   (cs_pd),
         .fc      (fc),
         .ready   (ready)
     );

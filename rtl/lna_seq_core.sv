@@ -1,20 +1,24 @@
 `timescale 1ns/1ps
 
 // Wake-up sequencer of iris_lna, run from the gated 50 MHz clock.
-// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the fast-charge
-// switch closed and READY low. After release, two flops absorb a runt first clock edge, then a
-// counter walks the charge and settle steps and raises READY. The second synchroniser flop is the
+// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the CS pair held
+// off, the fast-charge switch closed and READY low. After release, two flops absorb a runt first
+// clock edge, then a counter walks the charge and settle steps and raises READY. The CS pair stays
+// off for the first HOLD_CYCLES of charge, while the CG stage brings RFIN and the DC block to their
+// level, so that RFIN's rise cannot couple into the CS gates. The second synchroniser flop is the
 // bias_pd register itself, so the bias comes up one cycle earlier than a separate output register
-// would allow. With six settle cycles READY rises 220 to 240 ns after release.
+// would allow.
 
 module lna_seq_core #(
-    parameter int CHARGE_CYCLES = 4,
+    parameter int HOLD_CYCLES = 3,
+    parameter int CHARGE_CYCLES = 5,
     parameter int SETTLE_CYCLES = 6
 ) (
     input  logic gclk,
     input  logic rst_n,
     input  logic pd,
     output logic bias_pd,
+    output logic cs_pd,
     output logic fc,
     output logic ready
 );
@@ -32,6 +36,7 @@ module lna_seq_core #(
         if (reset) begin
             armed   <= 1'b0;
             bias_pd <= 1'b1;
+            cs_pd   <= 1'b1;
             fc      <= 1'b1;
             ready   <= 1'b0;
             count   <= '0;
@@ -40,9 +45,11 @@ module lna_seq_core #(
             armed   <= 1'b1;
             bias_pd <= ~armed;
 
-            // charge and settle
+            // hold, charge and settle
             if (!bias_pd && !ready) begin
                 count <= count + 1'b1;
+                if (count == COUNT_BITS'(HOLD_CYCLES - 1))
+                    cs_pd <= 1'b0;
                 if (count == COUNT_BITS'(CHARGE_CYCLES - 1))
                     fc <= 1'b0;
                 if (count == COUNT_BITS'(LAST_STEP))

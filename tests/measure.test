@@ -544,5 +544,281 @@ test gain-missing-file {a missing record fails} -body {
     fails_with [run gain.tcl [file join $scratch none.txt] {*}$gain_arguments] ""
 } -result fails
 
+# Frequency records
+
+test wave-read-frequency-scale {an AC record reads with the frequency scale and only with it} -body {
+    set path [write_record ac_scale.txt {frequency v(a)} {{1e3 1} {1e4 2} {1e5 3}}]
+    list [wave::column [wave::read $path frequency] frequency] [catch {wave::read $path} message] $message
+} -match glob -result {{1000.0 10000.0 100000.0} 1 {*first column is "frequency", not time}}
+
+test wave-read-frequency-unordered {frequency that does not increase is refused} -body {
+    wave::read [write_record ac_unordered.txt {frequency v(a)} {{1e3 1} {1e3 2} {1e5 3}}] frequency
+} -returnCodes error -match glob -result {*frequency not increasing at 1000.0 Hz}
+
+test wave-read-unknown-scale {a scale other than time or frequency is refused} -body {
+    wave::read [write_record ac_other.txt {frequency v(a)} {{1e3 1} {1e4 2}}] voltage
+} -returnCodes error -match glob -result {*not time or frequency}
+
+# "ok" when the run printed exactly the expected figures, each within its own tolerance;
+# expected holds name {value tolerance} pairs
+proc figures_within {result expected} {
+    lassign $result code output message
+    if {$code != 0} {
+        return "exit $code: $message"
+    }
+    set printed {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            return "not a figure line: $line"
+        }
+        dict set printed $name $value
+    }
+    if {[dict keys $printed] ne [dict keys $expected]} {
+        return "printed [dict keys $printed]"
+    }
+    foreach {name limits} $expected {
+        lassign $limits value tolerance
+        if {abs([dict get $printed $name] - $value) > $tolerance} {
+            return "$name = [dict get $printed $name], expected $value"
+        }
+    }
+    return ok
+}
+
+proc garble {path name row field text} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines $row [lreplace [lindex $lines $row] $field $field $text]
+    set garbled [file join $::scratch $name]
+    set channel [open $garbled w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $garbled
+}
+
+# Noise figure
+
+set boltzmann 1.380649e-23
+
+# A row of a 50 ohm bench with voltage gain gain whose source ran at kelvin; each
+# contributor and the unlisted rest are given as fractions of the source's noise at 290 K
+proc noise_row {frequency gain kelvin parts rest} {
+    set source290 [expr {4.0 * $::boltzmann * 290.0 * 50.0 * $gain ** 2}]
+    set source [expr {4.0 * $::boltzmann * $kelvin * 50.0 * $gain ** 2}]
+    set output [expr {$source + $rest * $source290}]
+    set densities {}
+    foreach part $parts {
+        lappend densities [expr {sqrt($part * $source290)}]
+        set output [expr {$output + $part * $source290}]
+    }
+    set output [expr {sqrt($output)}]
+    return [list $frequency $output [expr {$output / $gain}] [expr {sqrt($source)}] {*}$densities]
+}
+
+proc noise_record {name rows} {
+    return [write_record $name {frequency onoise_spectrum inoise_spectrum n_source n_mcg n_rcg} $rows]
+}
+
+set noise_known [noise_record noise_known.txt [list \
+    [noise_row 0.9e9 8.0 300.0 {0.1 0.6} 0.3] \
+    [noise_row 1.0e9 10.0 300.0 {0.5 0.25} 0.1] \
+    [noise_row 1.1e9 12.0 300.0 {0.2 0.05} 0.02]]]
+
+# Expected figures from shares of the source's noise at 290 K
+proc nf_expected {source parts rest} {
+    set total [expr {$source + [tcl::mathop::+ {*}$parts] + $rest}]
+    set figures [list nf_db [expr {10.0 * log10($total / $source)}] share_source [expr {$source / $total}]]
+    foreach name {mcg rcg} part $parts {
+        lappend figures share_$name [expr {$part / $total}]
+    }
+    lappend figures share_rest [expr {$rest / $total}]
+    return $figures
+}
+
+test nf-known {gain 10, a source at 300 K and two contributors of known shares} -body {
+    figures_match [run nf.tcl $noise_known --frequency 1e9 --source n_source --rs 50] \
+        [nf_expected 1.0 {0.5 0.25} 0.1] 1e-4
+} -result ok
+
+test nf-source-at-290 {a source at 290 K gives 10 log10 of output noise over the source's share} -setup {
+    set row [noise_row 1.0e9 10.0 290.0 {0.3 0.2} 0.0]
+    set path [noise_record noise_290.txt [list [noise_row 0.9e9 10.0 290.0 {0.1 0.1} 0.0] $row]]
+} -body {
+    set output [lindex $row 1]
+    set source290 [expr {4.0 * $boltzmann * 290.0 * 50.0 * 100.0}]
+    figures_match [run nf.tcl $path --frequency 1e9 --source n_source --rs 50] [list \
+        nf_db [expr {10.0 * log10($output ** 2 / $source290)}] \
+        share_source [expr {1.0 / 1.5}] share_mcg [expr {0.3 / 1.5}] share_rcg [expr {0.2 / 1.5}] \
+        share_rest 0.0] 1e-4
+} -result ok
+
+test nf-twice-source-noise {twice 4kTR at 290 K moves the figure by the computed amount} -body {
+    figures_match [run nf.tcl $noise_known --frequency 1e9 --source n_source --rs 100] \
+        [nf_expected 2.0 {0.5 0.25} 0.1] 1e-4
+} -result ok
+
+test nf-source-temperature {the source's own temperature in the record does not move the figure} -setup {
+    set hot [noise_record noise_hot.txt [list \
+        [noise_row 1.0e9 10.0 600.0 {0.5 0.25} 0.1] [noise_row 1.1e9 10.0 600.0 {0.5 0.25} 0.1]]]
+} -body {
+    figures_match [run nf.tcl $hot --frequency 1e9 --source n_source --rs 50] \
+        [nf_expected 1.0 {0.5 0.25} 0.1] 1e-4
+} -result ok
+
+test nf-picks-row {each frequency of a three-row record reads its own row} -body {
+    list [figures_match [run nf.tcl $noise_known --frequency 1.1e9 --source n_source --rs 50] \
+            [nf_expected 1.0 {0.2 0.05} 0.02] 1e-4] \
+        [figures_match [run nf.tcl $noise_known --frequency 9e8 --source n_source --rs 50] \
+            [nf_expected 1.0 {0.1 0.6} 0.3] 1e-4] \
+        [figures_match [run nf.tcl $noise_known --frequency 1.0000000001e9 --source n_source --rs 50] \
+            [nf_expected 1.0 {0.5 0.25} 0.1] 1e-4]
+} -result {ok ok ok}
+
+test nf-missing-row {a frequency with no row fails} -body {
+    fails_with [run nf.tcl $noise_known --frequency 1.05e9 --source n_source --rs 50] "no row at"
+} -result fails
+
+test nf-missing-column {a missing source column fails} -body {
+    fails_with [run nf.tcl $noise_known --frequency 1e9 --source n_rsource --rs 50] "no column"
+} -result fails
+
+test nf-garbled-number {a garbled density fails} -body {
+    fails_with [run nf.tcl [garble $noise_known noise_garbled.txt 2 4 1.2.3e-9] \
+        --frequency 1e9 --source n_source --rs 50] "not a number"
+} -result fails
+
+test nf-negative-added {a source column above the output noise fails} -body {
+    fails_with [run nf.tcl [garble $noise_known noise_negative.txt 2 3 1e-7] \
+        --frequency 1e9 --source n_source --rs 50] "added noise is negative"
+} -result fails
+
+test nf-shares-above-one {contributors that hold more than the added noise fail} -setup {
+    set path [noise_record noise_over.txt [list \
+        [lreplace [noise_row 1.0e9 10.0 300.0 {0.5 0.25} 0.1] 5 5 1e-8] [noise_row 1.1e9 10.0 300.0 {0.5 0.25} 0.1]]]
+} -body {
+    fails_with [run nf.tcl $path --frequency 1e9 --source n_source --rs 50] "above 1"
+} -result fails
+
+test nf-zero-input-noise {zero input-referred noise fails} -setup {
+    set path [noise_record noise_zero.txt [list \
+        [lreplace [noise_row 1.0e9 10.0 300.0 {0.5 0.25} 0.1] 2 2 0.0] [noise_row 1.1e9 10.0 300.0 {0.5 0.25} 0.1]]]
+} -body {
+    fails_with [run nf.tcl $path --frequency 1e9 --source n_source --rs 50] "zero"
+} -result fails
+
+test nf-bad-input {a missing file, a time record and missing options fail} -body {
+    list [fails_with [run nf.tcl [file join $scratch absent.txt] --frequency 1e9 --source n_source --rs 50] \
+            "no such file"] \
+        [fails_with [run nf.tcl $upper_worse --frequency 1e9 --source n_source --rs 50] "not frequency"] \
+        [fails_with [run nf.tcl $noise_known --frequency 1e9 --source n_source] "--rs is required"] \
+        [fails_with [run nf.tcl $noise_known --frequency 1e9 --source onoise_spectrum --rs 50] "not a contributor"]
+} -result {fails fails fails fails}
+
+# Loop stability
+
+# T = sign gain / product of (1 + j f/p) over the poles, 40 points a decade
+proc loop_record {name gain poles first last args} {
+    set settings [dict merge {sign 1 header {frequency t_re t_im}} $args]
+    set rows {}
+    for {set k [expr {round(40 * $first)}]} {$k <= round(40 * $last)} {incr k} {
+        set f [expr {10.0 ** ($k / 40.0)}]
+        set magnitude [expr {$gain}]
+        set angle 0.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1.0, $f / $pole)}]
+            set angle [expr {$angle - atan($f / $pole)}]
+        }
+        set sign [dict get $settings sign]
+        lappend rows [list $f [expr {$sign * $magnitude * cos($angle)}] [expr {$sign * $magnitude * sin($angle)}]]
+    }
+    return [write_record $name [dict get $settings header] $rows]
+}
+
+proc degrees {radians} {
+    return [expr {$radians * 180.0 / $::pi}]
+}
+
+# Two poles at 10 kHz and 10 MHz with a gain of 1000
+proc two_pole_expected {} {
+    set a [expr {1.0 / (1e4 * 1e7) ** 2}]
+    set b [expr {1.0 / 1e4 ** 2 + 1.0 / 1e7 ** 2}]
+    set c [expr {1.0 - 1000.0 ** 2}]
+    set ugf [expr {sqrt((-$b + sqrt($b ** 2 - 4.0 * $a * $c)) / (2.0 * $a))}]
+    set pm [expr {180.0 - [degrees [expr {atan($ugf / 1e4) + atan($ugf / 1e7)}]]}]
+    return [list pm_deg [list $pm 0.5] ugf_hz [list $ugf [expr {0.01 * $ugf}]] dc_gain_db {60.0 0.01}]
+}
+
+# Three poles at 1 MHz with a gain of 5: the phase reaches -180 degrees at sqrt(3) MHz, where |T| is 5/8
+proc three_pole_expected {} {
+    set x [expr {sqrt(5.0 ** (2.0 / 3.0) - 1.0)}]
+    return [list pm_deg [list [expr {180.0 - 3.0 * [degrees [expr {atan($x)}]]}] 0.5] \
+        ugf_hz [list [expr {1e6 * $x}] [expr {1e4 * $x}]] \
+        dc_gain_db [list [expr {20.0 * log10(5.0)}] 0.01] \
+        gain_margin_db [list [expr {20.0 * log10(8.0 / 5.0)}] 0.05]]
+}
+
+set loop_two [loop_record loop_two.txt 1000.0 {1e4 1e7} 2 10]
+set loop_three [loop_record loop_three.txt 5.0 {1e6 1e6 1e6} 3 9]
+
+test loop-two-pole {phase margin and crossing of a two-pole loop against the closed form} -body {
+    lassign [run loop.tcl $loop_two --re t_re --im t_im] code output message
+    list [figures_within [list $code $output $message] [two_pole_expected]] \
+        [string match "*no gain margin*" $message]
+} -result {ok 1}
+
+test loop-three-pole {gain margin of a three-pole loop whose phase passes -180 degrees} -body {
+    figures_within [run loop.tcl $loop_three --re t_re --im t_im] [three_pole_expected]
+} -result ok
+
+test loop-inverted-sign {a loop of inverted sign fails} -body {
+    fails_with [run loop.tcl [loop_record loop_inverted.txt 1000.0 {1e4 1e7} 2 10 sign -1] \
+        --re t_re --im t_im] "sign of the loop"
+} -result fails
+
+test loop-never-unity {|T| that never falls below 1 fails} -body {
+    fails_with [run loop.tcl [loop_record loop_short.txt 1000.0 {1e4 1e7} 2 5] --re t_re --im t_im] \
+        "never falls through 1"
+} -result fails
+
+test loop-low-start {|T| below 1 at the first point fails} -body {
+    fails_with [run loop.tcl [loop_record loop_low.txt 0.5 {1e4 1e7} 2 10] --re t_re --im t_im] \
+        "below 1 at the first point"
+} -result fails
+
+test loop-swapped-columns {real and imaginary parts exchanged never give the right figures} -body {
+    lmap {path expected} [list $loop_two [two_pole_expected] $loop_three [three_pole_expected]] {
+        expr {[figures_within [run loop.tcl $path --re t_im --im t_re] $expected] ne "ok"}
+    }
+} -result {1 1}
+
+test loop-bad-input {a missing file or column, a garbled number and a time record fail} -body {
+    list [fails_with [run loop.tcl [file join $scratch absent.txt] --re t_re --im t_im] "no such file"] \
+        [fails_with [run loop.tcl $loop_two --re t_re --im t_imag] "no column"] \
+        [fails_with [run loop.tcl [garble $loop_two loop_garbled.txt 100 2 nan] --re t_re --im t_im] \
+            "not a number"] \
+        [fails_with [run loop.tcl [loop_record loop_time.txt 1000.0 {1e4 1e7} 2 10 \
+            header {time t_re t_im}] --re t_re --im t_im] "not frequency"] \
+        [fails_with [run loop.tcl $loop_two --re t_re] "--im is required"]
+} -result {fails fails fails fails fails}
+
+test loop-real-swapped {the real record with re and im exchanged fails rather than reading 354 degrees} -body {
+    set real [file join $scratch loop_real.txt]
+    set rows {}
+    foreach f [lmap k [lrange [lsearch -all [lrepeat 121 x] x] 0 end] {expr {1e3 * 10 ** ($k / 20.0)}}] {
+        # one pole at 100 kHz, a second at 30 MHz, a small positive phase at the first point
+        set z1 [list 1.0 [expr {$f / 1e5}]]
+        set z2 [list 1.0 [expr {$f / 3e7}]]
+        set re [expr {[lindex $z1 0] * [lindex $z2 0] - [lindex $z1 1] * [lindex $z2 1]}]
+        set im [expr {[lindex $z1 0] * [lindex $z2 1] + [lindex $z1 1] * [lindex $z2 0]}]
+        set d [expr {$re * $re + $im * $im}]
+        set t_re [expr {160.0 * $re / $d}]
+        set t_im [expr {-160.0 * $im / $d + 1.8}]
+        lappend rows [list $f $t_re $t_im]
+    }
+    write_record loop_real.txt {frequency t_re t_im} $rows
+    fails_with [run loop.tcl $real --re t_im --im t_re] "above 180"
+} -result fails
+
 file delete -force $scratch
 cleanupTests

@@ -1,33 +1,30 @@
 `timescale 1ns/1ps
 
-// d_cosim view of lna_seq_core with one input and one output vector, first SPICE node on the MSB
-module lna_seq_cosim #(
-    parameter int CHARGE_CYCLES = 4,
-    parameter int SETTLE_CYCLES = 6
-) (
+// d_cosim view of lna_seq_core, with its default step counts, one input and one output vector,
+// first SPICE node on the MSB
+module lna_seq_cosim (
     input  logic [2:0] inputs,
-    output logic [2:0] outputs
+    output logic [3:0] outputs
 );
 
     logic bias_pd;
+    logic cs_pd;
     logic fc;
     logic ready;
 
-    lna_seq_core #(
-        .CHARGE_CYCLES (CHARGE_CYCLES),
-        .SETTLE_CYCLES (SETTLE_CYCLES)
-    ) core (
+    lna_seq_core core (
         .gclk    (inputs[2]),
         .rst_n   (inputs[1]),
         .pd      (inputs[0]),
         .bias_pd (bias_pd),
+        .cs_pd   (cs_pd),
         .fc      (fc),
         .ready   (ready)
     );
 
-    // bias_pd and fc leave inverted, and the netlist inverts them back on the d_cosim port. The
-    // cosim outputs read zero until Icarus first answers, so this keeps both high at the operating
-    // point, as they are in reset.
-    assign outputs = {~bias_pd, ~fc, ready};
+    // bias_pd, cs_pd and fc leave inverted, and the netlist inverts them back on the d_cosim port.
+    // The cosim outputs read zero until Icarus first answers, so this keeps all three high at the
+    // operating point, as they are in reset.
+    assign outputs = {~bias_pd, ~cs_pd, ~fc, ready};
 
 endmodule

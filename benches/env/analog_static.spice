@@ -3,5 +3,6 @@
 IREF vdda iref 50u
 RIREF vdda iref 1meg
 XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
+XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
-XDUT vdda 0 rfin outp outn iref pd_in fc_in lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in cs_pd_in fc_in lna_analog

@@ -1,4 +1,4 @@
-# Waveform helpers for the post scripts, sourced by iip3.tcl and wake.tcl
+# Record helpers for the post scripts, sourced by each of them
 
 namespace eval wave {
     variable pi [expr {acos(-1.0)}]
@@ -26,7 +26,12 @@ proc wave::number {text where} {
     return $value
 }
 
-proc wave::read {name} {
+# The scale is the first column, time for transient records and frequency for AC and noise ones
+proc wave::read {name {scale time}} {
+    set units {time s frequency Hz}
+    if {![dict exists $units $scale]} {
+        error "scale \"$scale\" is not time or frequency"
+    }
     set path [resolve $name]
     if {![file isfile $path]} {
         error "no such file: $path"
@@ -48,8 +53,8 @@ proc wave::read {name} {
             if {[string is double -strict [lindex $fields 0]]} {
                 error "$path: no header line (the deck needs set wr_vecnames)"
             }
-            if {[lindex $fields 0] ne "time"} {
-                error "$path: first column is \"[lindex $fields 0]\", not time"
+            if {[lindex $fields 0] ne $scale} {
+                error "$path: first column is \"[lindex $fields 0]\", not $scale"
             }
             if {[llength [lsort -unique $fields]] != [llength $fields]} {
                 error "$path: repeated column names (the deck needs set wr_singlescale)"
@@ -75,11 +80,10 @@ proc wave::read {name} {
         error "$path: $rows data rows"
     }
 
-    set time $column(time)
-    set previous [lindex $time 0]
-    foreach value [lrange $time 1 end] {
+    set previous [lindex $column($scale) 0]
+    foreach value [lrange $column($scale) 1 end] {
         if {$value <= $previous} {
-            error "$path: time not increasing at $value s"
+            error "$path: $scale not increasing at $value [dict get $units $scale]"
         }
         set previous $value
     }

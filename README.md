@@ -37,22 +37,23 @@ hot). Worst is the worst corner's value; mismatch rows take 20 fixed-seed sample
 
 | Figure | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.8 dB | ss_hot | ac |
-| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -11.6 dB | ff_cold | ac |
-| Noise figure at 1 GHz | at most 5 dB | 4.52 dB | ss_hot | noise |
-| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.46 dB | tt | noise |
+| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.5 dB | ss_hot | ac |
+| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -11.7 dB | ff_cold | ac |
+| Noise figure at 1 GHz | at most 5 dB | 4.54 dB | ss_hot | noise |
+| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.47 dB | tt | noise |
 | IIP3, 1.0 and 1.1 GHz tones, 40 ns record | at least -12 dBm | +2.0 dBm | ff_hot | iip3 |
-| Supply power, both pins, active | at most 18 mW | 13.0 mW | tt | power |
-| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 0.66 uA | ff_cold process | pdown |
-| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake |
-| CS current overshoot during wake-up | at most 10% | 7.6% | ss_cold | wake |
-| READY after settling (project row) | at least 0 ns | 18.9 ns | ss_cold | wake |
-| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.5 dB | ss_hot | func |
-| Replica-bias loop phase margin | at least 45 deg | 91.6 deg | ss_cold | loop |
-| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 3.0 mV | ss_cold | startup |
-| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.44 dB | tt | balance |
-| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 6.6 deg, missed | tt | balance |
-| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 31.3 mV, missed | ss_cold | op |
+| Supply power, both pins, active | at most 18 mW | 13.7 mW | tt | power |
+| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 0.76 uA | ff process | pdown |
+| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 260 ns | ss_cold | wake |
+| CS current overshoot during wake-up | at most 10% | 2.7% | ss_hot | wake |
+| READY after settling (project row) | at least 0 ns | 33.9 ns | ff_cold | wake |
+| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.4 dB | ss_hot | func |
+| Replica-bias loop phase margin | at least 45 deg | 91.2 deg | ss_cold | loop |
+| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.4 mV | ff_hot | startup |
+| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.31 dB | tt | balance |
+| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 1.4 deg | tt | balance |
+| M_CSP headroom with mismatch (project row) | at least 0 V | 0.029 V | ss_hot | op |
+| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 85 mV, missed | ss_cold | op |
 | Model gain against the transistors at 1 GHz | at most 0.5 dB | not built | | model |
 
 The verdict of that run is SIGNOFF OPEN. Every item that is not met or not built yet stands in
