@@ -4,7 +4,7 @@
 
 * CG replica, 1/5 of the core with five unit resistors each side
 * its drain VCMT is the DC level of OUTP and only feeds the OTA gate
-* 1/5 rather than 1/10 halves the replica's share of the OUTN offset
+* 1/5 rather than 1/10, for a smaller share of the OUTN offset
 XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2
 + ad=2.18 as=4.35 pd=15.58 ps=16.16
 XRC1 VDDA NC1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55

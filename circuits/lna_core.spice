@@ -6,7 +6,7 @@
 * 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
 XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10
 + ad={0.29*(75/2+3.75)} as={0.29*(75/2+3.75)} pd={6*0.58+15} ps={6*0.58+15}
-* 330 ohm, 0.5 V drop, so M_CSP keeps 0.5 V of |VDS| at every corner
+* 330 ohm, near 0.5 V drop, so M_CSP keeps 0.39 V or more of |VDS|
 XRCG VDDA OUTP VSS sky130_fd_pr__res_high_po_5p73 l=4.55
 * 270 ohm keeps RFIN near 0.4 V, so VBCG clears VDDA by 0.25 V at ss_cold
 XRSRC RFIN VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
@@ -17,19 +17,19 @@ XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * complementary common-source stage
-* 3.5 mA shared; 200 um for gm/ID near 10, since M_CSN is the largest
-* noise source after the input
+* 3.9 mA shared at tt; 200 um for gm/ID near 10, since M_CSN is the
+* largest noise source after the input
 XMCSN OUTN GN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20
 + ad={0.29*(100+5)} as={0.29*(100+5)} pd={11*0.58+20} ps={11*0.58+20}
-* 300 um keeps VSG near 0.95 V, so it saturates within its 0.5 V of |VDS|
-* and VBP stays high enough for the NMOS-input OTA
+* 300 um keeps VSG near 1 V, so it saturates within its |VDS| and VBP
+* stays at 0.45 V or more for the OTA
 XMCSP OUTN GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20
 + ad={0.29*(150+7.5)} as={0.29*(150+7.5)} pd={11*0.58+30} ps={11*0.58+30}
-* about 10x each gate with Miller, so under 1 dB of coupling loss
+* several times each gate with Miller, for little coupling loss
 XCCN GN RFIN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCCP GP RFIN sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * 5 and 3 kohm: the gate RCs settle in about 15 ns after fast charge,
-* and each adds about 2% of the source noise at 1 GHz
+* and each gives under 1% of the output noise at 1 GHz
 XRBN VBN GN VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRBP VBP GP VSS sky130_fd_pr__res_high_po_1p41 l=12
 
@@ -49,8 +49,8 @@ XSBN VBN FC GN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSBP VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* S_OUT ties OUTN to OUTP. A transmission gate, because both sit at VDDA in
-* power-down, but OUTN falls near VSS while the bias comes up, where a
+* S_OUT ties OUTN to OUTP. A transmission gate, so that it conducts at
+* VDDA in power-down and also below 1 V while the bias comes up, where a
 * PMOS alone is off at ss, -40 C.
 XSOUTP OUTP FCB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58

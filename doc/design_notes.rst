@@ -74,6 +74,23 @@ at 0 V with PD released 0.4 ns after a CLK edge, and the second starts
 after 250 ns of power-down with PD released 0.2 ns before an edge. The
 bench prints both offsets against the CLK pin.
 
+Crossings of the ranges
+-----------------------
+
+Outside CI, op, ac, noise, loop and startup were run once on the final
+circuit at eight crossings that the locked corners do not hold, through a
+scratch copy of the configuration with extra corners: ss at 1.62 V and
+-40 C with low passives, ss at 1.98 V and -40 C, ss at 85 C with high
+passives, ff at 1.62 V and 85 C with low and with high passives, ff at
+1.98 V and -40 C with low passives, sf at 1.62 V and 85 C, and fs at
+1.62 V and -40 C. wake was run at four of them. Every binding row and
+every row of the project's own held there, except the common-mode offset
+with mismatch, which misses everywhere. The thinnest results were 3.4 ns
+of READY margin at fs and -40 C, 0.055 V of M_CSP margin at ff, 1.62 V
+and 85 C, and a noise figure of 4.43 dB at sf and 85 C. The first run,
+on the earlier OTA, found the failure described above, which is now a row.
+iip3, power, pdown and func were not run at the crossings.
+
 Failures met and their fixes
 ----------------------------
 
