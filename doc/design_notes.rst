@@ -11,7 +11,7 @@ the complementary common-source pair M_CSN and M_CSP through MIM coupling
 capacitors, and the pair drives OUTN in antiphase into R_CS, which returns
 to ground through the 20 pF C_CS. The channel noise of M_CG appears at
 RFIN and OUTP with the same sign, so the CS path takes most of it out of
-the differential output (M_CG is 4% of the output noise at tt).
+the differential output (M_CG is about 5% of the output noise at tt).
 
 We size for output balance, A_CS = gm' R_CG, rather than for full noise
 cancelling, which would need 2.7 dB more CS gain. Balance is measured at

@@ -45,7 +45,7 @@ or row now covers it.
        output poles left 12.7 to 13.2 dB at ss_hot and 2 GHz.
      - margin on gain
      - The larger R_CG of R2 and coupling capacitors of about ten times
-       each CS gate raise it. The ac bench reads 15.8 dB at ss_hot.
+       each CS gate raise it. The ac bench reads 15.5 dB at ss_hot.
      - ac bench at every corner, printing gain at 2 GHz
    * - R5
      - The power-down current was taken on VDDA alone, while a running
