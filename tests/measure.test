@@ -157,18 +157,26 @@ proc run {script args} {
     return $result
 }
 
-# "ok" when the run printed exactly the expected figures, each within tolerance
-proc figures_match {result expected tolerance} {
+# The figures a run printed, as a dict, or an error for a failed run or a stray line
+proc printed_figures {result} {
     lassign $result code output message
     if {$code != 0} {
-        return "exit $code: $message"
+        return -code error "exit $code: $message"
     }
     set printed {}
     foreach line [split [string trim $output] \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            return "not a figure line: $line"
+            return -code error "not a figure line: $line"
         }
         dict set printed $name $value
+    }
+    return $printed
+}
+
+# "ok" when the run printed exactly the expected figures, each within tolerance
+proc figures_match {result expected tolerance} {
+    if {[catch {printed_figures $result} printed]} {
+        return $printed
     }
     if {[lsort [dict keys $printed]] ne [lsort [dict keys $expected]]} {
         return "printed [dict keys $printed]"
@@ -562,16 +570,8 @@ test wave-read-unknown-scale {a scale other than time or frequency is refused} -
 # "ok" when the run printed exactly the expected figures, each within its own tolerance;
 # expected holds name {value tolerance} pairs
 proc figures_within {result expected} {
-    lassign $result code output message
-    if {$code != 0} {
-        return "exit $code: $message"
-    }
-    set printed {}
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            return "not a figure line: $line"
-        }
-        dict set printed $name $value
+    if {[catch {printed_figures $result} printed]} {
+        return $printed
     }
     if {[dict keys $printed] ne [dict keys $expected]} {
         return "printed [dict keys $printed]"
