@@ -10,15 +10,21 @@ RIREF vdda iref 1meg
 XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
 XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
+XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 
-* lna_analog with the loop opened between VBP and the replica gate VBPR:
-* the inductor keeps the DC loop closed, the capacitor injects the test signal
-xbias vdda 0 iref pd_in cs_pd_in fc_in vbcg vbn vbp0 vtail pd pdb fc fcb lna_bias
-xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb vbp vbpr lna_cmfb
+* lna_analog with the loop opened at the sensing node: S is where R_F and
+* C_F return, SG the follower gate. The inductor keeps the DC loop closed
+* and the capacitor injects the test signal.
+xbias vdda 0 iref pd_in cs_pd_in fc_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb th thb lna_bias
+xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg lna_cmfb
 xcore vdda 0 rfin outp outn vbcg vbn vbp fc fcb lna_core
-LBRK vbp vbpr 1k
-CINJ vbpr inj 1
+LBRK s sg 1k
+CINJ sg inj 1
 VINJ inj 0 dc 0 ac 1
+
+* follower gate load on the returned side, biased like XMF1
+XMFL vdda s nfl 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+XRFL nfl 0 0 sky130_fd_pr__res_high_po_0p35 l=55
 
 * the wire loads of lna_analog
 CWRFIN rfin 0 40f
@@ -30,13 +36,15 @@ CWVBP vbp 0 20f
 CWVBP0 vbp0 0 10f
 CWFC fc 0 15f
 CWFCB fcb 0 15f
+CWTH th 0 5f
+CWTHB thb 0 5f
 CWPD pd 0 15f
 CWPDB pdb 0 15f
 
 .control
 set num_threads=1
 ac dec 40 1e3 1e10
-let t = -v(vbp)/v(vbpr)
+let t = -v(s)/v(sg)
 let t_re = real(t)
 let t_im = imag(t)
 set wr_singlescale

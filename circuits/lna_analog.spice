@@ -1,9 +1,9 @@
 * lna_analog: core, replica-bias loop and bias, with estimated wire loads
 
-.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN
+.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN
 
-xbias VDDA VSS IREF PD_IN CS_PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB lna_bias
-xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB VBP VBP lna_cmfb
+xbias VDDA VSS IREF PD_IN CS_PD_IN FC_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB TH THB lna_bias
+xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S S lna_cmfb
 xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB lna_core
 
 * estimated wire loads, from the planned floorplan
@@ -16,6 +16,8 @@ CWVBP VBP VSS 20f
 CWVBP0 VBP0 VSS 10f
 CWFC FC VSS 15f
 CWFCB FCB VSS 15f
+CWTH TH VSS 5f
+CWTHB THB VSS 5f
 CWPD PD VSS 15f
 CWPDB PDB VSS 15f
 

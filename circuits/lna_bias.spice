@@ -1,6 +1,6 @@
 * lna_bias: reference mirrors, bias diodes and control inverters
 
-.subckt lna_bias VDDA VSS IREF PD_IN CS_PD_IN FC_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB
+.subckt lna_bias VDDA VSS IREF PD_IN CS_PD_IN FC_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB TH THB
 
 * control inverters on VDDA
 XIPDBN PDB PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,11 +11,15 @@ XICSBN CSPDB CS_PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XICSBP CSPDB CS_PD_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XICSN CSPD CSPDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XICSP CSPD CSPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* FCB drives the 10 um S_OUT gate, so this pair is twice the size
+* FCB drives 10 um PMOS gates, so this pair is twice the size
 XIFCBN FCB FC_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIFCBP FCB FC_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIFCN FC FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIFCP FC FCB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XITHBN THB TRIM_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XITHBP THB TRIM_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XITHN TH THB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XITHP TH THB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference diode, 50 uA from the IREF pin
 * L = 0.5 um in every mirror for output resistance and matching
@@ -39,18 +43,22 @@ XRS8 NS7 NS8 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS9 NS8 NS9 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 
-* VBN: 1/10 copy of M_CSN at 300 uA; the core runs near 11x by its higher VDS
-XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=21.16
+* VBN: 1/10 copy of M_CSN at 375 uA; the core runs near 12x by its higher VDS
+XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=2
++ ad=3.63 as=7.25 pd=13.08 ps=26.16
+* 4 pF slows VBN's rise to that of the VBP line, which carries C_CC and
+* C_CP, so that the CS currents rise together while the outputs are tied
+XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* VBP0: 1/5 copy of M_CSP, the open-loop preset. 560 uA rather than 600,
+* VBP0: 1/5 copy of M_CSP, the open-loop preset. 700 uA rather than 750,
 * because the diode's larger |VDS| would otherwise preset the core PMOS
 * about 10% above its settled current at ss_cold. The 1/5 scale is for
 * speed: this sink alone pulls VBP, C_CC and C_CP down from VDDA at wake-up.
-XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=4 ad=4.06 as=8.12 pd=15.16 ps=28.74
-XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4
-+ ad=8.7 as=13.05 pd=31.16 ps=46.74
+XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
++ ad=10.15 as=15.23 pd=36.16 ps=54.24
+XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=4
++ ad=13.05 as=19.58 pd=46.16 ps=69.24
 
 * VTAIL: own diode, keeps pin noise off the OTA tail, 50 uA
 XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -63,7 +71,7 @@ XST VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The CS lines follow CS_PD, which the sequencer holds high in power-down
 * and for the first charge cycles. Both clamps then hold against their
-* running diode currents, 300 and 560 uA.
+* running diode currents, 375 and 700 uA.
 XSBN VBN CSPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBP VBP0 CSPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

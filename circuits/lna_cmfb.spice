@@ -1,17 +1,17 @@
 * lna_cmfb: replica-bias loop for the OUTN common mode
 
-.subckt lna_cmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB VBP VBPR
+.subckt lna_cmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S SG
 
 * CG replica, 1/5 of the core with five unit resistors each side
 * its drain VCMT is the DC level of OUTP and only feeds the OTA gate
 * 1/5 rather than 1/10, for a smaller share of the OUTN offset
 XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2
 + ad=2.18 as=4.35 pd=15.58 ps=16.16
-XRC1 VDDA NC1 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-XRC2 NC1 NC2 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-XRC3 NC2 NC3 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-XRC4 NC3 NC4 VSS sky130_fd_pr__res_high_po_5p73 l=4.55
-XRC5 NC4 VCMT VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+XRC1 VDDA NC1 VSS sky130_fd_pr__res_high_po_5p73 l=6.3
+XRC2 NC1 NC2 VSS sky130_fd_pr__res_high_po_5p73 l=6.3
+XRC3 NC2 NC3 VSS sky130_fd_pr__res_high_po_5p73 l=6.3
+XRC4 NC3 NC4 VSS sky130_fd_pr__res_high_po_5p73 l=6.3
+XRC5 NC4 VCMT VSS sky130_fd_pr__res_high_po_5p73 l=6.3
 XRS1 NRS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
@@ -19,19 +19,29 @@ XRS4 NS3 NS4 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS5 NS4 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 
 * CS replica, 1/5 of M_CSN and M_CSP at the core's VDS
-* VBPR is joined to VBP one level up; it is a port of its own so that
-* the loop bench can open the loop there
-XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
-+ ad=5.8 as=8.7 pd=21.16 ps=31.74
-XMPR VCSR VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=4
-+ ad=8.7 as=13.05 pd=31.16 ps=46.74
+* 3% wider NMOS puts VCSR on OUTN's level at tt, so the trim has little to do
+XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=51.5 l=0.15 nf=4
++ ad=7.47 as=11.2 pd=26.91 ps=40.37
+XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=4
++ ad=13.05 as=19.58 pd=46.16 ps=69.24
+
+* core trim path
+* S follows VCSR above 1/(2 pi R_F C_F), near 1.6 MHz, and OUTN at DC, so
+* the replica sets the loop's speed and the core its level. S and SG are
+* joined one level up; the loop bench opens the loop between them.
+XRF S OUTN VSS sky130_fd_pr__res_high_po_0p35 l=92
+XCF S VCSR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* S_F holds S on VCSR until one cycle after the loop closes, so the trim
+* starts from the replica loop's settled state and stores no preset error
+XSFN S TH VCSR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFP S THB VCSR VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * level shift: NMOS followers take both inputs down by a VGS
 * VBP must reach 0.45 V at ss, -40 C and low resistance, while VCMT is
 * 1.27 V there, so no NMOS-input pair fits between them. The followers
 * are large and run into matched resistors rather than current sinks,
 * because any mismatch here is an OTA offset and moves OUTN with it.
-XMF1 VDDA VCSR NSP VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+XMF1 VDDA SG NSP VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
 XMF2 VDDA VCMT NSM VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
 * 60 kohm, 5 to 15 uA over the corners; opened in power-down
 XRF1 NSP NRF1 VSS sky130_fd_pr__res_high_po_0p35 l=55
@@ -39,8 +49,8 @@ XRF2 NSM NRF2 VSS sky130_fd_pr__res_high_po_0p35 l=55
 XSF1 NRF1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSF2 NRF2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* five-transistor OTA, PMOS pair, shifted VCSR on the diode side so that
-* VBP rises with VCSR
+* five-transistor OTA, PMOS pair, shifted S on the diode side so that
+* VBP rises with S
 XM1 NDIO NSP NTAIL VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
 XM2 VBP NSM NTAIL VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
 XM3 NDIO NDIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
@@ -56,8 +66,8 @@ XSTP VTP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XCC VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * preset to VBP0 while charging, and VBP to VDDA in power-down
-XSPN VBP FC VBP0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSPP VBP FCB VBP0 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSPN VBP FC VBP0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSPP VBP FCB VBP0 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSPD VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lna_cmfb

@@ -6,8 +6,9 @@
 * 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
 XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10
 + ad={0.29*(75/2+3.75)} as={0.29*(75/2+3.75)} pd={6*0.58+15} ps={6*0.58+15}
-* 330 ohm, near 0.5 V drop, so M_CSP keeps 0.39 V or more of |VDS|
-XRCG VDDA OUTP VSS sky130_fd_pr__res_high_po_5p73 l=4.55
+* 450 ohm, near 0.6 V drop: OUTN sits at the same level, so M_CSP keeps
+* 0.45 V of |VDS| at ss, and the gain and noise favour a large R_CG
+XRCG VDDA OUTP VSS sky130_fd_pr__res_high_po_5p73 l=6.3
 * 270 ohm keeps RFIN near 0.4 V, so VBCG clears VDDA by 0.25 V at ss_cold
 XRSRC RFIN VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 * OUTN trim, 250 fF: OUTP lags OUTN by 6 degrees at 1 GHz, and this pole
@@ -17,14 +18,14 @@ XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * complementary common-source stage
-* 3.9 mA shared at tt; 200 um for gm/ID near 10, since M_CSN is the
-* largest noise source after the input
-XMCSN OUTN GN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20
-+ ad={0.29*(100+5)} as={0.29*(100+5)} pd={11*0.58+20} ps={11*0.58+20}
-* 300 um keeps VSG near 1 V, so it saturates within its |VDS| and VBP
-* stays at 0.45 V or more for the OTA
-XMCSP OUTN GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20
-+ ad={0.29*(150+7.5)} as={0.29*(150+7.5)} pd={11*0.58+30} ps={11*0.58+30}
+* 4.6 mA shared at tt; the CS pair is the largest noise source, so it
+* takes the current that the power row leaves
+XMCSN OUTN GN VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=20
++ ad=36.25 as=39.88 pd=130.8 ps=143.9
+* 450 um: a wide PMOS adds gm at the same current, and the input
+* capacitance of a wider one costs more S11 at 2 GHz than it saves noise
+XMCSP OUTN GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=30
++ ad=65.25 as=69.6 pd=233.7 ps=249.3
 * several times each gate with Miller, for little coupling loss
 XCCN GN RFIN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCCP GP RFIN sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -34,8 +35,9 @@ XRBN VBN GN VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRBP VBP GP VSS sky130_fd_pr__res_high_po_1p41 l=12
 
 * CS load, returned through C_CS
-* 113 ohm sets A_CS equal to gm'*R_CG with the device output resistance
-XRCS OUTN NCS VSS sky130_fd_pr__res_high_po_5p73 l=0.7
+* 130 ohm sets A_CS equal to the CG gain with the devices' output
+* resistance, for balance and cancellation
+XRCS OUTN NCS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * 20 pF, 20 ohm at 0.4 GHz
 XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -47,7 +49,11 @@ XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * RFIN has settled.
 XSBN VBN FC GN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSBP VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
+* S_BP is a transmission gate, because GP comes down from VDDA, where an
+* NMOS switch is off
+XSBPN VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSBPP VBP FCB GP VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 * S_OUT ties OUTN to OUTP. A transmission gate, so that it conducts at
 * VDDA in power-down and also below 1 V while the bias comes up, where a

@@ -4,7 +4,7 @@
 module lna_seq #(
     parameter int HOLD_CYCLES = 3,
     parameter int CHARGE_CYCLES = 5,
-    parameter int SETTLE_CYCLES = 6
+    parameter int SETTLE_CYCLES = 5
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,6 +12,7 @@ module lna_seq #(
     output logic bias_pd,
     output logic cs_pd,
     output logic fc,
+    output logic trim_hold,
     output logic ready
 );
 
@@ -36,7 +37,8 @@ module lna_seq #(
         .pd      (pd),
         .bias_pd (bias_pd),
         .cs_pd   (cs_pd),
-        .fc      (fc),
+        .fc        (fc),
+        .trim_hold (trim_hold),
         .ready   (ready)
     );
 

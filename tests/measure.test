@@ -416,8 +416,19 @@ test wake-pmos-worse {PMOS settles last and overshoots most; tag and VCMT window
         wake_ns_early 100.5 settle_ns_early $settle ready_ns_early 100.5 \
         ready_margin_ns_early [expr {100.5 - $settle}] \
         overshoot_n_pct_early 0 overshoot_p_pct_early 9 overshoot_pct_early 9 \
-        vcmt_min_v_early 1.10 vcmt_max_v_early 1.225] 0.05
+        vcmt_min_v_early 1.10 vcmt_max_v_early 1.225 out_low_v_early 1.1708] 0.05
 } -result ok
+
+test wake-output-low {lowest output level in the window, with OUTN lower and with the columns swapped} -body {
+    set window {--vcmt v(vcmt) --window 25e-9 420e-9}
+    set low {}
+    foreach order {{--outp v(outp) --outn v(outn)} {--outp v(outn) --outn v(outp)}} {
+        set output [lindex [run wake.tcl {*}[wake_arguments $wake_pmos {*}$window {*}$order]] 1]
+        regexp {out_low_v = ([-0-9.e]+)} $output -> value
+        lappend low [format %.4f $value]
+    }
+    set low
+} -result {1.1708 1.1708}
 
 test wake-current-settles-last {each current's own settling time, read from stderr} -body {
     lassign [run wake.tcl {*}[wake_arguments $wake_pmos]] code output message

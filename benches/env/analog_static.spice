@@ -5,4 +5,5 @@ RIREF vdda iref 1meg
 XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
 XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
-XDUT vdda 0 rfin outp outn iref pd_in cs_pd_in fc_in lna_analog
+XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
+XDUT vdda 0 rfin outp outn iref pd_in cs_pd_in fc_in trim_in lna_analog

@@ -81,11 +81,15 @@ wave::main wake {
         overshoot_n_pct $overshoot(n) \
         overshoot_p_pct $overshoot(p) \
         overshoot_pct [expr {max($overshoot(n), $overshoot(p))}]]
+    # VCMT's range and the lowest output level over the window
     if {$vcmt ne ""} {
-        lassign $window first last
-        lassign [wave::extremes $time [wave::column $data $vcmt] \
-                [wave::number $first --window] [wave::number $last --window]] low high
+        set first [wave::number [lindex $window 0] --window]
+        set last [wave::number [lindex $window 1] --window]
+        lassign [wave::extremes $time [wave::column $data $vcmt] $first $last] low high
         lappend figures vcmt_min_v $low vcmt_max_v $high
+        set out_low [lindex [wave::extremes $time [wave::column $data [dict get $options outp]] $first $last] 0]
+        set outn_low [lindex [wave::extremes $time [wave::column $data [dict get $options outn]] $first $last] 0]
+        lappend figures out_low_v [expr {min($out_low, $outn_low)}]
     }
 
     if {$tag ne ""} {
