@@ -17,7 +17,7 @@ XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 * and the capacitor injects the test signal.
 xbias vdda 0 iref pd_in cs_pd_in fc_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb th thb lna_bias
 xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg lna_cmfb
-xcore vdda 0 rfin outp outn vbcg vbn vbp fc fcb lna_core
+xcore vdda 0 rfin outp outn vbcg vbn vbp fc fcb vdda 0 lna_core
 LBRK s sg 1k
 CINJ sg inj 1
 VINJ inj 0 dc 0 ac 1

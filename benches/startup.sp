@@ -17,7 +17,7 @@ XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
 XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 BIREF vdda iref i=50u*(1 - v(pd_src)/vddd)
 RIREF vdda iref 1meg
-XDUT vdda 0 rfin outp outn iref pd_in pd_in fc_in trim_in lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in pd_in fc_in trim_in vdda 0 lna_analog
 
 .control
 set num_threads=1

@@ -7,7 +7,11 @@ VSRC src 0 dc 0
 .include env/rf_env.spice
 .include env/macro.spice
 XDRV pd_src clk_src rst_src pd clk rst_n iref vdrv vref_sup macro_drive
-XDUT rfin outp outn iref pd clk rst_n ready vdda vddd 0 iris_lna
+XDUT rfin outp outn iref pd clk rst_n ready vdda vddd 0 vddcs vsscs lna_top
+
+* ammeters on the CS pair's source pins
+VICSP vdda vddcs 0
+VICSN vsscs 0 0
 CREADY ready 0 5f
 
 * CLK rises at 10 ns + k 20 ns, 0.2 ns later at the pin. The first
@@ -27,9 +31,7 @@ VHALF half 0 {vddd/2}
 
 .control
 set num_threads=1
-save outp outn ready clk pd half xdut.xana.xcmfb.vcmt
-save @m.xdut.xana.xcore.xmcsn.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xmcsp.msky130_fd_pr__pfet_01v8[id]
+save outp outn ready clk pd half xdut.xana.xcmfb.vcmt i(vicsn) i(vicsp)
 tran 20p 1310n
 
 * PD against the CLK pin, positive when on the intended side of the edge
@@ -41,8 +43,8 @@ let pd_after_edge_ns = 1e9*(pd_after - clk_after)
 let pd_before_edge_ns = 1e9*(clk_before - pd_before)
 print pd_after_edge_ns pd_before_edge_ns
 
-let icsn = @m.xdut.xana.xcore.xmcsn.msky130_fd_pr__nfet_01v8[id]
-let icsp = @m.xdut.xana.xcore.xmcsp.msky130_fd_pr__pfet_01v8[id]
+let icsn = i(vicsn)
+let icsp = i(vicsp)
 let vcmt = v(xdut.xana.xcmfb.vcmt)
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,13 @@
 * iris_lna macro top level
 
 .subckt iris_lna RFIN OUTP OUTN IREF PD CLK RST_N READY VDDA VDDD VSS
+xtop RFIN OUTP OUTN IREF PD CLK RST_N READY VDDA VDDD VSS VDDA VSS lna_top
+.ends iris_lna
 
-xana VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN lna_analog
+* the macro with the CS pair's source pins brought out for the wake bench
+.subckt lna_top RFIN OUTP OUTN IREF PD CLK RST_N READY VDDA VDDD VSS VDDCS VSSCS
+
+xana VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN VDDCS VSSCS lna_analog
 
 * clock gate
 xgate_inv PD VSS VSS VDDD VDDD GATE sky130_fd_sc_hd__inv_1
@@ -21,7 +26,7 @@ xbuf_fc FC_Q VSS VSS VDDD VDDD FC_IN sky130_fd_sc_hd__buf_2
 xbuf_trim TRIM_Q VSS VSS VDDD VDDD TRIM_IN sky130_fd_sc_hd__buf_2
 xbuf_ready READY_Q VSS VSS VDDD VDDD READY sky130_fd_sc_hd__buf_2
 
-.ends iris_lna
+.ends lna_top
 
 * bridges
 * Both input thresholds sit at vddd/2, because an unknown state between two thresholds would reach

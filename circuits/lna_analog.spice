@@ -1,10 +1,10 @@
 * lna_analog: core, replica-bias loop and bias, with estimated wire loads
 
-.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN
+.subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN VDDCS VSSCS
 
 xbias VDDA VSS IREF PD_IN CS_PD_IN FC_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB TH THB lna_bias
 xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S S lna_cmfb
-xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB lna_core
+xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB VDDCS VSSCS lna_core
 
 * estimated wire loads, from the planned floorplan
 CWRFIN RFIN VSS 40f

@@ -1,6 +1,9 @@
 * lna_core: CG/CS noise-cancelling balun core
 
-.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB
+* The CS pair has its own source pins, VDDCS and VSSCS, which lna_analog ties
+* to the rails. The wake bench feeds them through ammeters, because the
+* extracted core has no device names to probe.
+.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB VDDCS VSSCS
 
 * common-gate stage
 * 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
@@ -20,11 +23,11 @@ XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * complementary common-source stage
 * 4.6 mA shared at tt; the CS pair is the largest noise source, so it
 * takes the current that the power row leaves
-XMCSN OUTN GN VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=20
+XMCSN OUTN GN VSSCS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=20
 + ad=36.25 as=39.88 pd=130.8 ps=143.9
 * 450 um: a wide PMOS adds gm at the same current, and the input
 * capacitance of a wider one costs more S11 at 2 GHz than it saves noise
-XMCSP OUTN GP VDDA VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=30
+XMCSP OUTN GP VDDCS VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=30
 + ad=65.25 as=69.6 pd=233.7 ps=249.3
 * several times each gate with Miller, for little coupling loss
 XCCN GN RFIN sky130_fd_pr__cap_mim_m3_1 w=35 l=35

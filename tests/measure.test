@@ -831,5 +831,52 @@ test loop-real-swapped {the real record with re and im exchanged fails rather th
     fails_with [run loop.tcl $real --re t_im --im t_re] "above 180"
 } -result fails
 
+# Step at 200 ns from 0.8 V; order 1 is a single pole of tau, order 2 a pair of damping zeta at 10 MHz
+proc step_record {name delta order shape {stop 1000.0}} {
+    set rows {}
+    set count [expr {round($stop / 0.5)}]
+    set omega [expr {2 * $::pi * 1e7}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {0.5 * $k}]
+        set x [expr {($t - 200.0) * 1e-9}]
+        if {$x <= 0} {
+            set response 0.0
+        } elseif {$order == 1} {
+            set response [expr {1.0 - exp(-$x / ($shape * 1e-9))}]
+        } else {
+            set damped [expr {$omega * sqrt(1.0 - $shape * $shape)}]
+            set response [expr {1.0 - exp(-$shape * $omega * $x)
+                * (cos($damped * $x) + $shape / sqrt(1.0 - $shape * $shape) * sin($damped * $x))}]
+        }
+        lappend rows [list [expr {$t * 1e-9}] [expr {0.8 + $delta * $response}] 1.2]
+    }
+    return [write_record $name {time v(vbp) v(outn)} $rows]
+}
+
+test step-overshoot-both-signs {a pair with zeta 0.5 overshoots 16.3%, rising and falling} -body {
+    list [figures_match [run step.tcl [step_record step_rise.txt 2e-3 2 0.5] --signal v(vbp) --step 200e-9 \
+            --before 100e-9] [list step_overshoot_pct 16.30 step_settle_ns 84.2 step_delta_mv 2.0] 0.3] \
+        [figures_match [run step.tcl [step_record step_fall.txt -2e-3 2 0.5] --signal v(vbp) --step 200e-9 \
+            --before 100e-9] [list step_overshoot_pct 16.30 step_settle_ns 84.2 step_delta_mv -2.0] 0.3]
+} -result {ok ok}
+
+test step-single-pole {a single pole of 50 ns has no overshoot and settles to 5% in 150 ns} -body {
+    figures_match [run step.tcl [step_record step_pole.txt 1.5e-3 1 50.0] --signal v(vbp) --step 200e-9 \
+        --before 100e-9] [list step_overshoot_pct 0.0 step_settle_ns 149.8 step_delta_mv 1.5] 0.3
+} -result ok
+
+test step-bad-input {a missing file or column, a garbled number, a flat signal and a short record fail} -body {
+    set pole [step_record step_pole.txt 1.5e-3 1 50.0]
+    list [fails_with [run step.tcl [file join $scratch absent.txt] --signal v(vbp) --step 200e-9 --before 100e-9] \
+            "no such file"] \
+        [fails_with [run step.tcl $pole --signal v(vbpr) --step 200e-9 --before 100e-9] "no column"] \
+        [fails_with [run step.tcl [garble $pole step_garbled.txt 900 1 nan] --signal v(vbp) --step 200e-9 \
+            --before 100e-9] "not a number"] \
+        [fails_with [run step.tcl $pole --signal v(outn) --step 200e-9 --before 100e-9] "does not move"] \
+        [fails_with [run step.tcl [step_record step_slow.txt 1.5e-3 1 400.0] --signal v(vbp) --step 200e-9 \
+            --before 100e-9] "shorter than 1.5 times"] \
+        [fails_with [run step.tcl $pole --signal v(vbp) --step 200e-9] "--before"]
+} -result {fails fails fails fails fails fails}
+
 file delete -force $scratch
 cleanupTests

@@ -6,4 +6,6 @@ XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
 XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
 XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
-XDUT vdda 0 rfin outp outn iref pd_in cs_pd_in fc_in trim_in lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in cs_pd_in fc_in trim_in vddcs vsscs lna_analog
+VICSP vdda vddcs 0
+VICSN vsscs 0 0
