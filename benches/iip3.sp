@@ -8,6 +8,9 @@ VTONE2 src tone dc 0 sin(0 20m 1.1e9)
 .include env/rf_env.spice
 .include env/analog_static.spice
 
+* The outputs drift by a few mV for some 200 ns while the bias settles under
+* the tones. The post script's Hann window keeps that drift out of the IM3
+* bins; through a rectangular one the figure moves with tone level.
 .control
 set num_threads=1
 save outp outn

@@ -40,14 +40,14 @@ proc tone_times {stop} {
 }
 
 proc two_tone {name amplitudes args} {
-    set settings [dict merge {f1 1.0e9 f2 1.1e9 stop 50e-9 differential 0} $args]
+    set settings [dict merge {f1 1.0e9 f2 1.1e9 stop 50e-9 differential 0 drift 0} $args]
     dict with settings {}
     lassign $amplitudes a1 a2 alow ahigh
     set rows {}
     foreach t [tone_times $stop] {
         set signal [expr {0.02 + $a1 * cos(2 * $::pi * $f1 * $t + 0.3) + $a2 * cos(2 * $::pi * $f2 * $t - 1.0)
                 + $alow * cos(2 * $::pi * (2 * $f1 - $f2) * $t + 2.0) + $ahigh * sin(2 * $::pi * (2 * $f2 - $f1) * $t)
-                + 0.01 * cos(2 * $::pi * 3 * $f1 * $t)}]
+                + 0.01 * cos(2 * $::pi * 3 * $f1 * $t) + $drift * exp(-$t / 20e-9)}]
         if {$differential} {
             # A common-mode tone at f1 shows a wrong sign or a missing half of the pair.
             set common [expr {0.9 + 0.05 * cos(2 * $::pi * $f1 * $t)}]
@@ -214,6 +214,7 @@ set upper_worse [two_tone upper_worse.txt {0.1 0.08 2e-4 5e-4}]
 set lower_worse [two_tone lower_worse.txt {0.1 0.08 8e-4 1e-4}]
 set pair [two_tone pair.txt {0.1 0.08 2e-4 5e-4} differential 1]
 set short_tone [two_tone short_tone.txt {0.1 0.08 2e-4 5e-4} stop 45e-9]
+set drifting [two_tone drifting.txt {0.1 0.08 2e-4 5e-4} drift 0.05]
 set wake_late [wake_record wake_late.txt]
 set wake_early [wake_record wake_early.txt ready 60.0]
 set wake_pmos [wake_record wake_pmos.txt nmos {plain 10.0} pmos {overshoot 40.0 0.09} tau_cm 5.0 ready 100.0]
@@ -279,6 +280,22 @@ test wave-tone-amplitude {single-bin amplitude of a coherent tone with an offset
     }
     list [format %.4f [wave::tone $time $values 0.5e9 0 40e-9]] [format %.4f [wave::tone $time $values 0.6e9 0 40e-9]]
 } -result {0.2500 0.1000}
+
+# Through the rectangular window the drift's step of 0.026 V leaks about 2.3e-4 V into bin 36.
+test wave-tone-hann-drift {the Hann window holds a small tone's amplitude under a settling drift} -body {
+    set time [tone_times 40e-9]
+    set values [lmap t $time {
+        expr {0.1 * cos(2 * $::pi * 1.0e9 * $t) + 1e-4 * sin(2 * $::pi * 0.9e9 * $t + 0.5) + 0.05 * exp(-($t + 10e-9) / 20e-9)}
+    }]
+    set hann [wave::tone $time $values 0.9e9 0 40e-9 hann]
+    set rectangular [wave::tone $time $values 0.9e9 0 40e-9]
+    list [expr {abs($hann - 1e-4) < 1e-6}] [format %.4f [wave::tone $time $values 1.0e9 0 40e-9 hann]] \
+        [expr {abs($rectangular - 1e-4) > 0.5e-4}]
+} -result {1 0.1000 1}
+
+test wave-tone-bad-window {an unknown window is refused} -body {
+    wave::tone {0 1e-9 2e-9 3e-9} {0 1 0 1} 1e9 0 3e-9 blackman
+} -returnCodes error -match glob -result {*not rectangular or hann*}
 
 test wave-tone-incoherent {a window of partial periods is refused} -body {
     wave::tone {0 1e-9 2e-9 3e-9} {0 1 0 1} 0.3e9 0 3e-9
@@ -350,6 +367,21 @@ test iip3-signoff-dir {a relative name is found in SIGNOFF_DIR} -setup {
 } -cleanup {
     unset env(SIGNOFF_DIR)
 } -result ok
+
+test iip3-drift {a settling drift leaves the Hann figure alone and moves the rectangular one} -body {
+    set expected [list \
+        iip3_dbm [dbm -30 [expr {0.08 / 5e-4}]] \
+        iip3_low_dbm [dbm -30 [expr {0.1 / 2e-4}]] \
+        iip3_high_dbm [dbm -30 [expr {0.08 / 5e-4}]] \
+        out_fund_db [expr {20 * log10(0.09)}]]
+    set rectangular [printed_figures [run iip3.tcl $drifting v(outp)-v(outn) --window rectangular]]
+    list [figures_match [run iip3.tcl $drifting v(outp)-v(outn)] $expected 0.1] \
+        [expr {abs([dict get $rectangular iip3_dbm] - [dict get $expected iip3_dbm]) > 1.0}]
+} -result {ok 1}
+
+test iip3-close-tones {tones less than two bins apart are refused for the Hann window} -body {
+    fails_with [run iip3.tcl $upper_worse v(outp)-v(outn) --f2 1.025e9] "at least"
+} -result fails
 
 test iip3-swapped-tones {f1 above f2 is refused} -body {
     fails_with [run iip3.tcl $upper_worse v(outp)-v(outn) --f1 1.1e9 --f2 1.0e9] "f1 < f2"

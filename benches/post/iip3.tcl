@@ -8,7 +8,7 @@ proc decibels {ratio} {
 
 wave::main iip3 {
     set options [wave::options $argv {
-        f1 1.0e9 f2 1.1e9 start 10e-9 stop 50e-9 pin-dbm -30 pos "" neg ""
+        f1 1.0e9 f2 1.1e9 start 10e-9 stop 50e-9 pin-dbm -30 pos "" neg "" window hann
     }]
     set positional [dict get $options {}]
     set differential [expr {[dict get $options pos] ne "" || [dict get $options neg] ne ""}]
@@ -25,6 +25,11 @@ wave::main iip3 {
     if {$f2 <= $f1 || 2 * $f1 - $f2 <= 0} {
         error "tones must satisfy f1 < f2 < 2 f1 (f1 = $f1, f2 = $f2)"
     }
+    set window [dict get $options window]
+    if {$window eq "hann" && ($f2 - $f1) * ($stop - $start) < 2.0 - 1e-3} {
+        error [format "tones %g Hz apart need a window of at least %g s for hann" \
+                [expr {$f2 - $f1}] [expr {2.0 / ($f2 - $f1)}]]
+    }
 
     set data [wave::read [lindex $positional 0]]
     set time [wave::column $data time]
@@ -37,7 +42,7 @@ wave::main iip3 {
 
     foreach name {fund_1 fund_2 im3_low im3_high} frequency [list $f1 $f2 \
             [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]] {
-        set amplitude($name) [wave::tone $time $output $frequency $start $stop]
+        set amplitude($name) [wave::tone $time $output $frequency $start $stop $window]
     }
 
     # Each tone of a balanced pair has an amplitude near the AC RMS, so below a tenth of it the tone is missing.

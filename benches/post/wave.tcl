@@ -233,12 +233,16 @@ proc wave::largest_step {time t0 t1} {
 
 # Tones
 
-# Amplitude (peak) of one tone by a single-bin DFT over t0..t1
-proc wave::tone {time values frequency t0 t1} {
+# Amplitude (peak) of one tone by a single-bin DFT over t0..t1, with a
+# rectangular or a Hann window
+proc wave::tone {time values frequency t0 t1 {window rectangular}} {
     variable pi
     lassign [span $time $t0 $t1] t0 t1
     if {$frequency <= 0} {
         error "tone frequency $frequency Hz is not positive"
+    }
+    if {$window ni {rectangular hann}} {
+        error "window \"$window\" is not rectangular or hann"
     }
 
     # The rectangular window is exact only for whole periods.
@@ -257,16 +261,22 @@ proc wave::tone {time values frequency t0 t1} {
     # Linear interpolation of ngspice's uneven steps spreads error into the IM3 bins
     # (0.12 dB of IIP3 at 10 ps steps), so the tone is resampled with a cubic.
     set samples [resample $time $values $t0 $t1 $count 3]
+    # A drift that is still settling leaks into every bin as 1/k through the
+    # rectangular window; the Hann window turns that into 1/k^3, and it stays
+    # exact for tones two or more bins apart.
     set real 0.0
     set imaginary 0.0
+    set gain 0.0
     set k 0
     foreach y $samples {
         set phase [expr {2.0 * $pi * $bin * $k / $count}]
-        set real [expr {$real + $y * cos($phase)}]
-        set imaginary [expr {$imaginary - $y * sin($phase)}]
+        set weight [expr {$window eq "hann" ? 0.5 - 0.5 * cos(2.0 * $pi * $k / $count) : 1.0}]
+        set real [expr {$real + $weight * $y * cos($phase)}]
+        set imaginary [expr {$imaginary - $weight * $y * sin($phase)}]
+        set gain [expr {$gain + $weight}]
         incr k
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $count}]
+    return [expr {2.0 * hypot($real, $imaginary) / $gain}]
 }
 
 proc wave::rms_ac {time values t0 t1} {
