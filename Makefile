@@ -10,7 +10,7 @@ CORNER ?= tt
 SEQ_RTL := rtl/lna_seq_core.sv rtl/lna_seq.sv
 COSIM := build/seq/lna_seq_cosim.vvp
 
-.PHONY: all build demo sim test signoff check clean
+.PHONY: all build layout demo sim test signoff check clean
 
 all: build
 
@@ -34,6 +34,18 @@ build/seq/lna_seq_synth.v: $(SEQ_RTL)
 		read_slang $(SEQ_RTL) --top lna_seq; synth -top lna_seq -flatten; \
 		dfflibmap -liberty $(SC_LIB); abc -liberty $(SC_LIB); opt_clean; \
 		stat -liberty $(SC_LIB); check -assert; write_verilog -noattr $@"
+
+# the drawn core, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl > magic.log 2>&1
+
+doc/lna_core.png: build/layout/lna_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 600
 
 # the whole macro waking up and amplifying a 1 GHz tone at the typical corner
 demo: build
