@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/iris_lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 BENCH ?= func
 CORNER ?= tt
 
@@ -14,7 +15,7 @@ COSIM := build/seq/lna_seq_cosim.vvp
 
 all: build
 
-build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v
+build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v layout
 
 # the sequencer core as ngspice runs it, through d_cosim
 $(COSIM): rtl/lna_seq_core.sv benches/cosim/lna_seq_cosim.sv
@@ -58,10 +59,12 @@ test:
 	tclsh tests/run.tcl
 
 signoff: build
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # what CI runs: everything built, the whole sign-off, the open list, the tests
 check: build
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -8,13 +8,14 @@ VTONE2 src tone dc 0 sin(0 20m 1.1e9)
 .include env/rf_env.spice
 .include env/analog_static.spice
 
-* The outputs drift by a few mV for some 200 ns while the bias settles under
-* the tones. The post script's Hann window keeps that drift out of the IM3
-* bins; through a rectangular one the figure moves with tone level.
+* The outputs drift by a few mV for some 200 ns while the bias and the core
+* trim settle under the tones, so the 40 ns record starts at 360 ns. The
+* post script's Hann window keeps what is left of the drift out of the IM3
+* bins.
 .control
 set num_threads=1
 save outp outn
-tran 5p 50n 0 5p
+tran 5p 400n 355n 5p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(outp) v(outn)

@@ -27,9 +27,6 @@ XMFL vdda s nfl 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 p
 XRFL nfl 0 0 sky130_fd_pr__res_high_po_0p35 l=55
 
 * the wire loads of lna_analog
-CWRFIN rfin 0 40f
-CWOUTP outp 0 30f
-CWOUTN outn 0 30f
 CWVBCG vbcg 0 20f
 CWVBN vbn 0 20f
 CWVBP vbp 0 20f

@@ -6,10 +6,8 @@ xbias VDDA VSS IREF PD_IN CS_PD_IN FC_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC F
 xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S S lna_cmfb
 xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB VDDCS VSSCS lna_core
 
-* estimated wire loads, from the planned floorplan
-CWRFIN RFIN VSS 40f
-CWOUTP OUTP VSS 30f
-CWOUTN OUTN VSS 30f
+* estimated wire loads between the blocks, from the planned floorplan; the
+* core's own wiring comes from its extracted layout
 CWVBCG VBCG VSS 20f
 CWVBN VBN VSS 20f
 CWVBP VBP VSS 20f

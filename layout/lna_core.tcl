@@ -25,14 +25,14 @@ set c_cs_unit 25
 set device_row 20
 set pitch 0.48
 set track_base 38
-set track_pitch 1.6
+set track_pitch 1.4
 set cap_base 66
 set width 290
 set vdda_low 57
 set vss_top 176
 set height 179
 
-set tracks {RFIN OUTP OUTN GN GP VBCG NCS VBN VBP FC FCB}
+set tracks {RFIN OUTP OUTN GN GP VBCG NCS VBN VBP FC FCB VDDCS VSSCS}
 
 load lna_core
 units microns
@@ -220,12 +220,15 @@ drop OUTP 52 [expr {$y + 1.6}]
 set x 75
 put m_csn nfet_01v8 $x $y w $csn_finger l 0.15 nf $csn_fingers guard 0
 dummies csn_dummy nfet_01v8 $x $y $csn_finger $csn_fingers 0.16
-straps $x $y $csn_finger $csn_fingers VSS OUTN
+straps $x $y $csn_finger $csn_fingers VSSCS OUTN
 gates $x $y $csn_finger $csn_fingers 0.16 79
 set group [expr {($csn_fingers / 2.0 + 2) * $pitch + 0.145}]
 ring $x $y [expr {2 * $group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
 rect m1 [expr {$x - $group - 1.2}] 1 [expr {$x - $group - 0.8}] $y
-rect m2 72 1 78 [expr {$y - 1}]
+foreach sx {73 75 77} {
+    rect via2 [expr {$sx - 0.2}] [expr {$y - 2.4}] [expr {$sx + 0.2}] [expr {$y - 2}]
+    drop VSSCS $sx [expr {$y - 2.4}]
+}
 drop GN 79 [expr {$y - $csn_finger / 2.0 - 0.61}]
 rect via2 70.8 [expr {$y + 2}] 71.2 [expr {$y + 2.4}]
 drop OUTN 71 [expr {$y + 2}]
@@ -234,7 +237,7 @@ drop OUTN 71 [expr {$y + 2}]
 set x 100
 put m_csp pfet_01v8 $x $y w $csp_finger l 0.15 nf $csp_fingers guard 0
 dummies csp_dummy pfet_01v8 $x $y $csp_finger $csp_fingers 0.205
-straps $x $y $csp_finger $csp_fingers VDDA OUTN
+straps $x $y $csp_finger $csp_fingers VDDCS OUTN
 gates $x $y $csp_finger $csp_fingers 0.205 105.5
 set group [expr {($csp_fingers / 2.0 + 2) * $pitch + 0.145}]
 set ring_x [expr {$x + $group + 1.0}]
@@ -244,7 +247,7 @@ stack $ring_x [expr {$y + 4}] 1 3
 drop VDDA $ring_x [expr {$y + 4}]
 foreach sx {94 96 98} {
     rect via2 [expr {$sx - 0.2}] [expr {$y - 2.4}] [expr {$sx + 0.2}] [expr {$y - 2}]
-    drop VDDA $sx [expr {$y - 2.4}]
+    drop VDDCS $sx [expr {$y - 2.4}]
 }
 drop GP 105.5 [expr {$y - $csp_finger / 2.0 - 0.65}]
 rect via2 103.8 [expr {$y + 2}] 104.2 [expr {$y + 2.4}]
