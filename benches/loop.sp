@@ -8,16 +8,18 @@ VSRC src 0 dc 0
 IREF vdda iref 50u
 RIREF vdda iref 1meg
 XBPD 0 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
-XBCS 0 0 0 vddd vddd cs_pd_in sky130_fd_sc_hd__buf_2
+XBCSP 0 0 0 vddd vddd csp_pd_in sky130_fd_sc_hd__buf_2
+XBCSN 0 0 0 vddd vddd csn_pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
+XBTIE 0 0 0 vddd vddd tie_in sky130_fd_sc_hd__buf_2
 XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 
 * lna_analog with the loop opened at the sensing node: S is where R_F and
 * C_F return, SG the follower gate. The inductor keeps the DC loop closed
 * and the capacitor injects the test signal.
-xbias vdda 0 iref pd_in cs_pd_in fc_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb th thb lna_bias
+xbias vdda 0 iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb tie tieb th thb lna_bias
 xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg lna_cmfb
-xcore vdda 0 rfin outp outn vbcg vbn vbp fc fcb vdda 0 lna_core
+xcore vdda 0 rfin outp outn vbcg vbn vbp tie tieb th thb vdda 0 lna_core
 LBRK s sg 1k
 CINJ sg inj 1
 VINJ inj 0 dc 0 ac 1
@@ -33,8 +35,10 @@ CWVBP vbp 0 20f
 CWVBP0 vbp0 0 10f
 CWFC fc 0 15f
 CWFCB fcb 0 15f
-CWTH th 0 5f
-CWTHB thb 0 5f
+CWTIE tie 0 15f
+CWTIEB tieb 0 15f
+CWTH th 0 15f
+CWTHB thb 0 15f
 CWPD pd 0 15f
 CWPDB pdb 0 15f
 

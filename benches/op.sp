@@ -22,7 +22,8 @@ let errp = abs(v(outp) - v(xdut.xcmfb.vcmt))
 let errn = abs(v(outn) - v(xdut.xcmfb.vcmt))
 let cm_error_mv = 500*(errp + errn + abs(errp - errn))
 let supply_ma = -1000*i(vdda)
-print vbcg_headroom_v ics_ma csp_vds csp_vdsat vcm_v outn_offset_mv cm_error_mv supply_ma
+let replica_offset_mv = 1000*(v(xdut.xcmfb.vcsr) - v(outn))
+print vbcg_headroom_v ics_ma csp_vds csp_vdsat vcm_v outn_offset_mv cm_error_mv supply_ma replica_offset_mv
 print v(rfin) v(outp) v(outn) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbp) v(xdut.vbp0) v(xdut.xcmfb.vcmt) v(xdut.xcmfb.vcsr) v(xdut.xcmfb.ntail)
 * peak OUTN swing for two -30 dBm tones: 20 mV open-circuit each
 ac lin 1 1e9 1e9

@@ -14,10 +14,11 @@ XFIX src brd rfin outp outn rf_fixture
 VPD pd_src 0 pwl(0 0 200n {vddd} 300n {vddd} 300.05n 0)
 XBPD pd_src 0 0 vddd vddd pd_in sky130_fd_sc_hd__buf_2
 XBFC 0 0 0 vddd vddd fc_in sky130_fd_sc_hd__buf_2
+XBTIE 0 0 0 vddd vddd tie_in sky130_fd_sc_hd__buf_2
 XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 BIREF vdda iref i=50u*(1 - v(pd_src)/vddd)
 RIREF vdda iref 1meg
-XDUT vdda 0 rfin outp outn iref pd_in pd_in fc_in trim_in vdda 0 lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in pd_in pd_in fc_in tie_in trim_in vdda 0 lna_analog
 
 .control
 set num_threads=1

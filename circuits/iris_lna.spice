@@ -7,22 +7,25 @@ xtop RFIN OUTP OUTN IREF PD CLK RST_N READY VDDA VDDD VSS VDDA VSS lna_top
 * the macro with the CS pair's source pins brought out for the wake bench
 .subckt lna_top RFIN OUTP OUTN IREF PD CLK RST_N READY VDDA VDDD VSS VDDCS VSSCS
 
-xana VDDA VSS RFIN OUTP OUTN IREF PD_IN CS_PD_IN FC_IN TRIM_IN VDDCS VSSCS lna_analog
+xana VDDA VSS RFIN OUTP OUTN IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VDDCS VSSCS lna_analog
 
 * clock gate
 xgate_inv PD VSS VSS VDDD VDDD GATE sky130_fd_sc_hd__inv_1
 xclock_gate CLK GATE VSS VSS VDDD VDDD GCLK sky130_fd_sc_hd__dlclkp_1
 
 * sequencer flops in Icarus
-* The ~ on bias_pd, cs_pd, fc and trim_hold undoes the inversion in benches/cosim/lna_seq_cosim.sv.
+* The ~ on every output but ready undoes the inversion in benches/cosim/lna_seq_cosim.sv.
 aseq_in [GCLK RST_N PD] [gclk_d rst_n_d pd_d] lna_seq_adc
-aseq [gclk_d rst_n_d pd_d] [~bias_pd_d ~cs_pd_d ~fc_d ~trim_hold_d ready_d] lna_seq_cosim
-aseq_out [bias_pd_d cs_pd_d fc_d trim_hold_d ready_d] [BIAS_PD_Q CS_PD_Q FC_Q TRIM_Q READY_Q] lna_seq_dac
+aseq [gclk_d rst_n_d pd_d] [~bias_pd_d ~csp_pd_d ~csn_pd_d ~fc_d ~tie_d ~trim_hold_d ready_d] lna_seq_cosim
+aseq_out [bias_pd_d csp_pd_d csn_pd_d fc_d tie_d trim_hold_d ready_d]
++ [BIAS_PD_Q CSP_PD_Q CSN_PD_Q FC_Q TIE_Q TRIM_Q READY_Q] lna_seq_dac
 
 * output buffers
 xbuf_bias_pd BIAS_PD_Q VSS VSS VDDD VDDD PD_IN sky130_fd_sc_hd__buf_2
-xbuf_cs_pd CS_PD_Q VSS VSS VDDD VDDD CS_PD_IN sky130_fd_sc_hd__buf_2
+xbuf_csp_pd CSP_PD_Q VSS VSS VDDD VDDD CSP_PD_IN sky130_fd_sc_hd__buf_2
+xbuf_csn_pd CSN_PD_Q VSS VSS VDDD VDDD CSN_PD_IN sky130_fd_sc_hd__buf_2
 xbuf_fc FC_Q VSS VSS VDDD VDDD FC_IN sky130_fd_sc_hd__buf_2
+xbuf_tie TIE_Q VSS VSS VDDD VDDD TIE_IN sky130_fd_sc_hd__buf_2
 xbuf_trim TRIM_Q VSS VSS VDDD VDDD TRIM_IN sky130_fd_sc_hd__buf_2
 xbuf_ready READY_Q VSS VSS VDDD VDDD READY sky130_fd_sc_hd__buf_2
 

@@ -18,12 +18,12 @@ XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS4 NS3 NS4 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XRS5 NS4 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 
-* CS replica, 1/5 of M_CSN and M_CSP at the core's VDS
-* 3% wider NMOS puts VCSR on OUTN's level at tt, so the trim has little to do
-XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=51.5 l=0.15 nf=4
-+ ad=7.47 as=11.2 pd=26.91 ps=40.37
-XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=4
-+ ad=13.05 as=19.58 pd=46.16 ps=69.24
+* CS replica, 1/5 of M_CSN and M_CSP at the core's VDS, with the core's finger
+* widths, because the kit's models are binned by width
+XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4
++ ad=7.25 as=10.88 pd=26.16 ps=39.24
+XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6
++ ad=13.05 as=17.4 pd=46.74 ps=62.32
 
 * core trim path
 * S follows VCSR above 1/(2 pi R_F C_F), near 1.6 MHz, and OUTN at DC, so
@@ -31,17 +31,23 @@ XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=4
 * joined one level up; the loop bench opens the loop between them.
 XRF S OUTN VSS sky130_fd_pr__res_high_po_0p35 l=92
 XCF S VCSR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* S_F holds S on VCSR until one cycle after the loop closes, so the trim
-* starts from the replica loop's settled state and stores no preset error
-XSFN S TH VCSR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSFP S THB VCSR VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* While TH is high the follower gate G senses VCSR alone and S_F holds S
+* on OUTN, so once the replica loop has settled C_F holds exactly the
+* replica's offset from the core. TH then hands G over to S, which
+* starts on OUTN's own level, and the trim has no slow error to work off.
+XSFN S TH OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSFP S THB OUTN VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRN G TH VCSR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSRP G THB VCSR VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSGN G THB SG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSGP G TH SG VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * level shift: NMOS followers take both inputs down by a VGS
 * VBP must reach 0.45 V at ss, -40 C and low resistance, while VCMT is
 * 1.27 V there, so no NMOS-input pair fits between them. The followers
 * are large and run into matched resistors rather than current sinks,
 * because any mismatch here is an OTA offset and moves OUTN with it.
-XMF1 VDDA SG NSP VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
+XMF1 VDDA G NSP VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
 XMF2 VDDA VCMT NSM VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
 * 60 kohm, 5 to 15 uA over the corners; opened in power-down
 XRF1 NSP NRF1 VSS sky130_fd_pr__res_high_po_0p35 l=55

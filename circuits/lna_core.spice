@@ -3,7 +3,7 @@
 * The CS pair has its own source pins, VDDCS and VSSCS, which lna_analog ties
 * to the rails. The wake bench feeds them through ammeters, because the
 * extracted core has no device names to probe.
-.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP FC FCB VDDCS VSSCS
+.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP TIE TIEB TH THB VDDCS VSSCS
 
 * common-gate stage
 * 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
@@ -45,25 +45,30 @@ XRCS OUTN NCS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * fast-charge switches
-* S_BN and S_BP short the gate resistors while charging, so the gates
-* follow VBN and VBP0 as the CS lines come up from VSS and VDDA. They
-* cannot hold a gate that RFIN pushes past its line: at ss, -40 C an NMOS
-* switch at 0.84 V is off, so the sequencer keeps the CS lines down until
-* RFIN has settled.
-XSBN VBN FC GN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* S_BN and S_BP short the gate resistors while charging and until the trim
+* takes over, so the gates follow the lines as they come up, and the loop
+* settles with C_CP on VBP directly rather than behind R_BP. They cannot
+* hold a gate that RFIN pushes past its line: at ss, -40 C an NMOS switch
+* at 0.84 V is off, so the sequencer keeps the CS lines down until RFIN
+* has settled.
+* 4 and 5 um: the channel charge that a switch leaves on its gate line as
+* the trim takes over is a current step, 5% for a 10 um S_BN
+XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S_BP is a transmission gate, because GP comes down from VDDA, where an
 * NMOS switch is off
-XSBPN VBP FC GP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
+XSBPN VBP TH GP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSBPP VBP THB GP VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* S_OUT ties OUTN to OUTP until a cycle after the loop closes, so that the
+* loop balances the CS currents while OUTN sits on R_CG's low impedance,
+* and OUTN is near its own level when it opens. A transmission gate, so
+* that it conducts at VDDA in power-down and also below 1 V while the bias
+* comes up, where a PMOS alone is off at ss, -40 C.
+XSOUTP OUTP TIEB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSBPP VBP FCB GP VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* S_OUT ties OUTN to OUTP. A transmission gate, so that it conducts at
-* VDDA in power-down and also below 1 V while the bias comes up, where a
-* PMOS alone is off at ss, -40 C.
-XSOUTP OUTP FCB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSOUTN OUTP FC OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
+XSOUTN OUTP TIE OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends lna_core

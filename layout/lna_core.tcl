@@ -7,7 +7,9 @@ set csn_finger 12.5
 set csn_fingers 20
 set csp_finger 15
 set csp_fingers 30
-set switch_width 10
+set out_switch_width 10
+set bn_switch_width 4
+set bp_switch_width 5
 set unit_width 5.73
 set r_cg_length 6.3
 set r_src_length 3.5
@@ -24,7 +26,7 @@ set c_cs_unit 25
 # Floorplan
 set device_row 20
 set pitch 0.48
-set track_base 38
+set track_base 36
 set track_pitch 1.4
 set cap_base 66
 set width 290
@@ -32,7 +34,7 @@ set vdda_low 57
 set vss_top 176
 set height 179
 
-set tracks {RFIN OUTP OUTN GN GP VBCG NCS VBN VBP FC FCB VDDCS VSSCS}
+set tracks {RFIN OUTP OUTN GN GP VBCG NCS VBN VBP TIE TIEB TH THB VDDCS VSSCS}
 
 load lna_core
 units microns
@@ -254,13 +256,14 @@ rect via2 103.8 [expr {$y + 2}] 104.2 [expr {$y + 2.4}]
 drop OUTN 104 [expr {$y + 2}]
 
 # Switches: S_BN, S_BPN, S_OUTN, S_OUTP, S_BPP
-foreach {name device x source drain gate} {
-    s_bn nfet_01v8 118 VBN GN FC
-    s_bpn nfet_01v8 124 VBP GP FC
-    s_outn nfet_01v8 130 OUTP OUTN FC
-    s_outp pfet_01v8 138 OUTP OUTN FCB
-    s_bpp pfet_01v8 144 VBP GP FCB
+foreach {name device x source drain gate size} {
+    s_bn nfet_01v8 118 VBN GN TH bn
+    s_bpn nfet_01v8 124 VBP GP TH bp
+    s_outn nfet_01v8 130 OUTP OUTN TIE out
+    s_outp pfet_01v8 138 OUTP OUTN TIEB out
+    s_bpp pfet_01v8 144 VBP GP THB bp
 } {
+    set switch_width [set ${size}_switch_width]
     set half [expr {$switch_width / 2.0}]
     if {$device eq "nfet_01v8"} {
         set contact 0.16
@@ -277,10 +280,10 @@ foreach {name device x source drain gate} {
     rect m2 [expr {$x - 0.4}] [expr {$y + 0.4}] [expr {$x + 1.5}] [expr {$y + $half - 0.2}]
     rect via1 [expr {$x - 0.37}] [expr {$y - $half + 0.3}] [expr {$x - 0.11}] [expr {$y - 0.5}]
     rect via1 [expr {$x + 0.11}] [expr {$y + 0.5}] [expr {$x + 0.37}] [expr {$y + $half - 0.3}]
-    rect via2 [expr {$x - 1.3}] [expr {$y - 2.4}] [expr {$x - 0.9}] [expr {$y - 2}]
-    drop $source [expr {$x - 1.1}] [expr {$y - 2.4}]
-    rect via2 [expr {$x + 0.9}] [expr {$y + 2}] [expr {$x + 1.3}] [expr {$y + 2.4}]
-    drop $drain [expr {$x + 1.1}] [expr {$y + 2}]
+    rect via2 [expr {$x - 1.3}] [expr {$y - $half + 0.4}] [expr {$x - 0.9}] [expr {$y - $half + 0.8}]
+    drop $source [expr {$x - 1.1}] [expr {$y - $half + 0.4}]
+    rect via2 [expr {$x + 0.9}] [expr {$y + $half - 0.8}] [expr {$x + 1.3}] [expr {$y + $half - 0.4}]
+    drop $drain [expr {$x + 1.1}] [expr {$y + $half - 0.8}]
     rect m1 [expr {$x - 0.145}] [expr {$y - $half - $contact - 0.3}] [expr {$x + 0.145}] [expr {$y - $half - $contact}]
     rect m1 [expr {$x - 0.4}] [expr {$y + $half + $contact}] [expr {$x + 0.4}] [expr {$y + $half + $contact + 0.9}]
     stack $x [expr {$y + $half + $contact + 0.45}] 1 3

@@ -10,8 +10,10 @@ module lna_seq #(
     input  logic rst_n,
     input  logic pd,
     output logic bias_pd,
-    output logic cs_pd,
+    output logic csp_pd,
+    output logic csn_pd,
     output logic fc,
+    output logic tie,
     output logic trim_hold,
     output logic ready
 );
@@ -36,8 +38,10 @@ module lna_seq #(
         .rst_n   (rst_n),
         .pd      (pd),
         .bias_pd (bias_pd),
-        .cs_pd   (cs_pd),
+        .csp_pd  (csp_pd),
+        .csn_pd  (csn_pd),
         .fc        (fc),
+        .tie       (tie),
         .trim_hold (trim_hold),
         .ready   (ready)
     );

@@ -1,14 +1,14 @@
 `timescale 1ns/1ps
 
 // Wake-up sequencer of iris_lna, run from the gated 50 MHz clock.
-// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the CS pair held
+// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the CS lines held
 // off, the fast-charge switches closed and READY low. After release, two flops absorb a runt first
-// clock edge, then a counter walks the charge and settle steps and raises READY. The CS pair stays
-// off for the first HOLD_CYCLES of charge, while the CG stage brings RFIN and the DC block to their
-// level, so that RFIN's rise cannot couple into the CS gates. The core trim path is held on the
-// replica (trim_hold) for one cycle after the fast-charge switches open, so that it starts from the
-// settled replica loop. The second synchroniser flop is the bias_pd register itself,
-// so the bias comes up one cycle earlier than a separate output register would allow.
+// clock edge (the second is the bias_pd register itself, which saves a cycle), then a counter walks
+// the steps. The CS lines stay off for HOLD_CYCLES while the CG stage brings RFIN and the DC block to
+// their level, and the PMOS line comes up one cycle before the NMOS line. The loop then closes on the
+// replica (fc), the outputs are untied a cycle later (tie), and the core trim takes over (trim_hold)
+// one cycle before READY, once OUTN has settled, so that the trim capacitor holds the replica's
+// offset from the core.
 
 module lna_seq_core #(
     parameter int HOLD_CYCLES = 3,
@@ -19,8 +19,10 @@ module lna_seq_core #(
     input  logic rst_n,
     input  logic pd,
     output logic bias_pd,
-    output logic cs_pd,
+    output logic csp_pd,
+    output logic csn_pd,
     output logic fc,
+    output logic tie,
     output logic trim_hold,
     output logic ready
 );
@@ -36,13 +38,15 @@ module lna_seq_core #(
 
     always_ff @(posedge gclk or posedge reset) begin
         if (reset) begin
-            armed   <= 1'b0;
-            bias_pd <= 1'b1;
-            cs_pd   <= 1'b1;
+            armed     <= 1'b0;
+            bias_pd   <= 1'b1;
+            csp_pd    <= 1'b1;
+            csn_pd    <= 1'b1;
             fc        <= 1'b1;
+            tie       <= 1'b1;
             trim_hold <= 1'b1;
-            ready   <= 1'b0;
-            count   <= '0;
+            ready     <= 1'b0;
+            count     <= '0;
         end else begin
             // reset synchroniser
             armed   <= 1'b1;
@@ -52,10 +56,14 @@ module lna_seq_core #(
             if (!bias_pd && !ready) begin
                 count <= count + 1'b1;
                 if (count == COUNT_BITS'(HOLD_CYCLES - 1))
-                    cs_pd <= 1'b0;
+                    csp_pd <= 1'b0;
+                if (count == COUNT_BITS'(HOLD_CYCLES))
+                    csn_pd <= 1'b0;
                 if (count == COUNT_BITS'(CHARGE_CYCLES - 1))
                     fc <= 1'b0;
                 if (count == COUNT_BITS'(CHARGE_CYCLES))
+                    tie <= 1'b0;
+                if (count == COUNT_BITS'(LAST_STEP - 1))
                     trim_hold <= 1'b0;
                 if (count == COUNT_BITS'(LAST_STEP))
                     ready <= 1'b1;

@@ -4,12 +4,14 @@
 // first SPICE node on the MSB
 module lna_seq_cosim (
     input  logic [2:0] inputs,
-    output logic [4:0] outputs
+    output logic [6:0] outputs
 );
 
     logic bias_pd;
-    logic cs_pd;
+    logic csp_pd;
+    logic csn_pd;
     logic fc;
+    logic tie;
     logic trim_hold;
     logic ready;
 
@@ -18,15 +20,17 @@ module lna_seq_cosim (
         .rst_n   (inputs[1]),
         .pd      (inputs[0]),
         .bias_pd (bias_pd),
-        .cs_pd   (cs_pd),
+        .csp_pd  (csp_pd),
+        .csn_pd  (csn_pd),
         .fc        (fc),
+        .tie       (tie),
         .trim_hold (trim_hold),
         .ready   (ready)
     );
 
-    // bias_pd, cs_pd, fc and trim_hold leave inverted, and the netlist inverts them back on the d_cosim
-    // port. The cosim outputs read zero until Icarus first answers, so this keeps all four high at
-    // the operating point, as they are in reset.
-    assign outputs = {~bias_pd, ~cs_pd, ~fc, ~trim_hold, ready};
+    // Every output but ready leaves inverted, and the netlist inverts it back on the d_cosim port.
+    // The cosim outputs read zero until Icarus first answers, so this keeps them high at the
+    // operating point, as they are in reset.
+    assign outputs = {~bias_pd, ~csp_pd, ~csn_pd, ~fc, ~tie, ~trim_hold, ready};
 
 endmodule
