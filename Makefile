@@ -46,7 +46,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl > magic.log 2>&1
 
 doc/lna_core.png: build/layout/lna_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 600
+	$(PYTHON_EXE) layout/plot.py $< $@ 900 600
 
 # the whole macro waking up and amplifying a 1 GHz tone at the typical corner
 demo: build

@@ -22,12 +22,12 @@ VPD pd_src 0 {vddd}
 
 .control
 set num_threads=1
-save vdda#branch vddd#branch v(xdut.gclk)
+save vdda#branch vddd#branch v(xdut.xtop.gclk)
 tran 20p 400n
 * ten whole clock periods once settled
 meas tran idda avg vdda#branch from=200n to=400n
 meas tran iddd avg vddd#branch from=200n to=400n
-meas tran gclk_max max v(xdut.gclk) from=200n to=400n
+meas tran gclk_max max v(xdut.xtop.gclk) from=200n to=400n
 let pd_current_ua = -1e6*(idda + iddd)
 let pd_vdda_ua = -1e6*idda
 let pd_vddd_ua = -1e6*iddd

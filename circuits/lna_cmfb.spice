@@ -34,13 +34,16 @@ XCF S VCSR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * While TH is high the follower gate G senses VCSR alone and S_F holds S
 * on OUTN, so once the replica loop has settled C_F holds exactly the
 * replica's offset from the core. TH then hands G over to S, which
-* starts on OUTN's own level, and the trim has no slow error to work off.
+* starts on OUTN's own level, so the trim starts with only what OUTN has
+* left to settle.
 XSFN S TH OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSFP S THB OUTN VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSRN G TH VCSR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSRP G THB VCSR VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSGN G THB SG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSGP G TH SG VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S_G sits in the loop's fast path: 20 and 40 um keep its resistance with
+* the follower gate beyond 100 MHz, where 2 and 4 um left 50 degrees at ss_cold
+XSGN G THB SG VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSGP G TH SG VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * level shift: NMOS followers take both inputs down by a VGS
 * VBP must reach 0.45 V at ss, -40 C and low resistance, while VCMT is

@@ -66,9 +66,9 @@ XSBPP VBP THB GP VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
 * and OUTN is near its own level when it opens. A transmission gate, so
 * that it conducts at VDDA in power-down and also below 1 V while the bias
 * comes up, where a PMOS alone is off at ss, -40 C.
-XSOUTP OUTP TIEB OUTN VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSOUTN OUTP TIE OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSOUTP OUTP TIEB OUTN VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSOUTN OUTP TIE OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends lna_core

@@ -7,7 +7,7 @@ set csn_finger 12.5
 set csn_fingers 20
 set csp_finger 15
 set csp_fingers 30
-set out_switch_width 10
+set out_switch_width 20
 set bn_switch_width 4
 set bp_switch_width 5
 set unit_width 5.73
