@@ -36,8 +36,10 @@ XCF S VCSR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * replica's offset from the core. TH then hands G over to S, which
 * starts on OUTN's own level, so the trim starts with only what OUTN has
 * left to settle.
-XSFN S TH OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSFP S THB OUTN VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S_F 10 and 20 um, so that S follows OUTN within a few ns at ss_cold,
+* where only its PMOS conducts near 1 V
+XSFN S TH OUTN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSFP S THB OUTN VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSRN G TH VCSR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSRP G THB VCSR VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S_G sits in the loop's fast path: 20 and 40 um keep its resistance with

@@ -3,8 +3,8 @@
 // Sequencer behind the kit clock gate, which holds the internal clock low while pd is high
 module lna_seq #(
     parameter int HOLD_CYCLES = 3,
-    parameter int CHARGE_CYCLES = 5,
-    parameter int SETTLE_CYCLES = 5
+    parameter int CHARGE_CYCLES = 6,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic clk,
     input  logic rst_n,

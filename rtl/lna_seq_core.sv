@@ -12,8 +12,8 @@
 
 module lna_seq_core #(
     parameter int HOLD_CYCLES = 3,
-    parameter int CHARGE_CYCLES = 5,
-    parameter int SETTLE_CYCLES = 5
+    parameter int CHARGE_CYCLES = 6,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic gclk,
     input  logic rst_n,
