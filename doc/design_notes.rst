@@ -6,25 +6,33 @@ How it works
 
 The input pin RFIN is the source of the common-gate device M_CG, whose
 1/(gm + gmb) in parallel with R_SRC makes the 50 ohm match. M_CG drives
-OUTP through R_CG in phase with RFIN. The same node drives the gates of
-the complementary common-source pair M_CSN and M_CSP through MIM coupling
-capacitors, and the pair drives OUTN in antiphase into R_CS, which returns
-to ground through the 20 pF C_CS. The channel noise of M_CG appears at
-RFIN and OUTP with the same sign, so the CS path takes most of it out of
-the differential output (M_CG is about 5% of the output noise at tt).
+OUTP through R_CG (450 ohm) in phase with RFIN. The same node drives the
+gates of the complementary common-source pair M_CSN and M_CSP through MIM
+coupling capacitors, and the pair drives OUTN in antiphase into R_CS,
+which returns to ground through the 20 pF C_CS. The channel noise of M_CG
+appears at RFIN and OUTP with the same sign, so the CS path takes most of
+it out of the differential output.
 
 We size for output balance, A_CS = gm' R_CG, rather than for full noise
-cancelling, which would need 2.7 dB more CS gain. Balance is measured at
-the output, and the residual costs little noise.
+cancelling, which would need more CS gain. Balance is measured at the
+output, and the residual costs little noise. The CS pair is the largest
+noise source after the source itself, so it takes the current that the
+power row leaves: 4.6 mA at tt, in a 250 um M_CSN and a 450 um M_CSP.
+A wider PMOS adds gm at the same current, and beyond 450 um its input
+capacitance costs more S11 at 2 GHz than it saves noise. On the schematic
+at ss_hot the shares of the output noise were 38% source, 17% M_CSN, 8%
+M_CSP, 13% R_CG, 10% R_SRC and 8% M_CG, from the noise bench with the
+core's devices named, in the sizing runs. The extracted core has no device
+names, so the bench in CI names only the fixture's resistors.
 
 OUTN has no DC path to a rail. Its level is where the NMOS and PMOS
 currents of the CS pair agree, and the replica-bias loop holds it there.
 VBCG comes from a 1/10 copy of M_CG over ten R_SRC units in lna_bias. The
 CG replica in lna_cmfb is a 1/5 copy over five R_CG and five R_SRC units,
 so its drain VCMT tracks the DC level of OUTP. The CS replica (1/5 of
-M_CSN and M_CSP) sits at the core's VDS, and the five-transistor OTA
-drives VBP until the replica's drain equals VCMT. The core PMOS takes VBP
-through R_BP, so both outputs sit near VDDA - I_CG R_CG.
+M_CSN and M_CSP, with the core's finger widths) drives the OTA through
+the sensing node S, and the OTA drives VBP until S equals VCMT. The core
+PMOS takes VBP through R_BP, so both outputs sit near VDDA - I_CG R_CG.
 
 The OTA has a PMOS input pair behind two NMOS source followers. VBP must
 reach 0.45 V at ss, 1.62 V, -40 C with low resistance, while VCMT is
@@ -32,25 +40,98 @@ reach 0.45 V at ss, 1.62 V, -40 C with low resistance, while VCMT is
 followers run into matched 60 kohm resistors, which are opened in
 power-down.
 
+The core trim path
+------------------
+
+A replica alone leaves OUTN wherever the replica's current error puts it
+through the core's output resistance, up to 85 mV from VCMT at ss_cold
+with 20 mismatch samples. So S is a complementary RC: R_F (100 kohm) from
+OUTN and C_F (1 pF) from the replica's drain VCSR. Above 1.6 MHz S follows
+VCSR, and the loop is the fast replica loop with its margin. At DC S
+equals OUTN, so the core's offset from VCMT is the OTA's own. With the
+trim the largest offset over 20 samples at each corner is 13.6 mV.
+
+The trim must start from a good state, because it removes any error it
+is handed with a time constant near 100 ns. While the sequencer holds
+trim_hold, the OTA's follower gate G senses VCSR alone through S_R, and
+S_F holds S on OUTN, so C_F takes up the replica's offset from the core.
+One cycle before READY, S_R and S_F open and S_G joins G to S, which
+starts on OUTN's own level. S_G is in the loop's fast path, so it is
+20 and 40 um wide. The loop bench opens the loop at S, with a copy of the
+follower gate on the returned side, and a 50 uA current step into OUTN
+(the step bench) shows the trim's damping, which the phase margin alone
+cannot.
+
 Power-down and wake-up
 ----------------------
 
 PD high holds every flop of the sequencer in reset and the kit clock
 gate stops its clock. bias_pd then grounds IREF and every NMOS gate line
-and lifts every PMOS gate line to VDDA, cs_pd holds VBN at VSS and VBP0 at
-VDDA, and fc closes S_OUT, which holds OUTN at OUTP and keeps C_CS charged
-near its working level. On release two flops absorb a runt first edge.
-Then the bias comes up with the CS pair still held off for three cycles,
-while the CG stage brings RFIN and the DC block to their level. cs_pd
-falls and the CS lines rise from below for two more cycles with fc high,
-so S_BN and S_BP tie the CS gates to VBN and VBP0 and the OTA output is
-preset to VBP0. Six settle cycles follow with fc low before READY rises.
-READY comes 240 ns after release when PD falls just before a CLK edge and
-260 ns when it falls just after one.
+and lifts every PMOS gate line to VDDA, csp_pd and csn_pd hold VBP0 at
+VDDA and VBN at VSS, and tie closes S_OUT, which holds OUTN at OUTP and
+keeps C_CS charged. On release two flops absorb a runt first edge, and
+a counter then walks the steps below, one 20 ns cycle each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Count
+     - Output that changes
+     - What happens
+   * - before 0
+     - bias_pd low
+     - CG bias up, RFIN and the DC block settle (counts 0 to 2)
+   * - 2
+     - csp_pd low
+     - PMOS line comes down, the tied outputs rise
+   * - 3
+     - csn_pd low
+     - NMOS line comes up, the outputs come down to their level
+   * - 5
+     - fc low
+     - VBP preset released, the loop closes on the replica
+   * - 6
+     - tie low
+     - S_OUT opens
+   * - 8
+     - trim_hold low
+     - S_BN and S_BP open, the trim takes over
+   * - 9
+     - ready high
+     - READY
+
+READY comes 220 ns after release when PD falls just before a CLK edge
+and 240 ns when it falls just after one. S_BN and S_BP short the gate
+resistors until count 8, so the loop settles with C_CP on VBP directly
+rather than behind R_BP. The PMOS line leads because, in a race, the NMOS
+line won and pulled the tied outputs 0.85 V down, and C_CS then took
+100 ns to come back.
 
 The largest DC block that the board may put in front of RFIN is 100 pF.
 A larger one leaves RFIN charging through the source and R_SRC when
 READY rises.
+
+Layout
+------
+
+lna_core is drawn by layout/lna_core.tcl in Magic from the kit's device
+generators. R_SRC, R_CG and R_CS sit in one row at the 5.73 um unit width
+with a shorted dummy at each end, inside one guard ring. M_CSN and M_CSP
+are fingered devices with a two-finger dummy at each end. The MIMs sit
+in a row above the devices, C_CS as a 4 by 4 array of 25 um units. RFIN,
+OUTP and OUTN run on short metal2 tracks, and every port is labelled on
+metal2. The CS pair's sources have their own pins, VDDCS and VSSCS, which
+lna_analog ties to the rails, so that the wake and op benches can read
+the CS currents through ammeters. The extracted netlist has no device
+names to probe. M_CSP's VDSAT in the op bench is read from the replica
+PMOS, which has the core's VSG and current density (within 1 mV of the
+core's own on the schematic at ss_hot).
+
+Extraction adds about 2 pF of wiring and plate capacitance, most of it
+on the C_CS bottom plate. In the runs made when the core's layout key
+was added, it cost 0.6 dB of gain at tt and about 0.9 dB of S11 at
+ff_cold, and added 0.06 dB of noise figure at tt.
 
 Benches
 -------
@@ -72,24 +153,42 @@ The wake bench runs two wake-ups in one transient, because ngspice can
 hold only one Icarus d_cosim instance a run. The first starts from C_CS
 at 0 V with PD released 0.4 ns after a CLK edge, and the second starts
 after 250 ns of power-down with PD released 0.2 ns before an edge. The
-bench prints both offsets against the CLK pin.
+bench prints both offsets against the CLK pin, and the lowest output
+level from release to the end of the charge step (out_low_v).
+
+The IIP3 deck takes its 40 ns record from 360 ns, after the bias and the
+trim have settled under the tones, through a Hann window. Between -35 and
+-25 dBm tones on the extracted core (signoff sim iip3 with the tone
+level edited in a copy of the deck, and the whole run for -30 dBm), the
+figure reads +7.24, +7.23 and +7.15 dBm at tt and +6.62, +6.59 and
++6.51 dBm at ss_cold, so it moves 0.1 dB. With the earlier 10 to 50 ns record and a rectangular window it
+had read -3.1 dBm with -40 dBm tones and +3.8 dBm with -30 dBm tones at
+tt, because the drift of the first 200 ns leaked into the IM3 bins.
 
 Crossings of the ranges
 -----------------------
 
-Outside CI, op, ac, noise, loop and startup were run once on the final
-circuit at eight crossings that the locked corners do not hold, through a
-scratch copy of the configuration with extra corners: ss at 1.62 V and
--40 C with low passives, ss at 1.98 V and -40 C, ss at 85 C with high
+Outside CI, every bench (op, ac, noise, loop, step, startup, balance,
+iip3, power, pdown, wake and func) was run once on the extracted core at
+eight crossings that the locked corners do not hold, through a scratch
+copy of the configuration with those corners and no rows: ss at 1.62 V
+and -40 C with low passives, ss at 1.98 V and -40 C, ss at 85 C with high
 passives, ff at 1.62 V and 85 C with low and with high passives, ff at
 1.98 V and -40 C with low passives, sf at 1.62 V and 85 C, and fs at
-1.62 V and -40 C. wake was run at four of them. Every binding row and
-every row of the project's own held there, except the common-mode offset
-with mismatch, which misses everywhere. The thinnest results were 3.4 ns
-of READY margin at fs and -40 C, 0.055 V of M_CSP margin at ff, 1.62 V
-and 85 C, and a noise figure of 4.43 dB at sf and 85 C. The first run,
-on the earlier OTA, found the failure described above, which is now a row.
-iip3, power, pdown and func were not run at the crossings.
+1.62 V and -40 C. Every binding row and every row of the project's own
+held at all of them. The worst figures there were 15.4 dB of gain and
+4.11 dB of noise figure (ff, 1.62 V, 85 C, low passives), -9.07 dB of
+S11 and 0.69 uA in power-down (ff, 1.62 V, 85 C, high passives),
++4.7 dBm of IIP3 at ff, 1.98 V, -40 C, a loop margin of 71 degrees at ss,
+1.98 V, -40 C, 0.68% of step overshoot and 2.0 mV of start-up error at
+ss, 1.62 V, -40 C with low passives, 0.19 V of M_CSP margin, and
+240 ns of wake-up with READY at least 19 ns after settling. Power reads
+21.2 mW at ff, 1.98 V, -40 C (the power row is stated at tt only), and
+the untrimmed balance at the same crossing 1.13 dB and 6.9 degrees (the
+balance rows are stated at tt only). The slow and cold crossing with low
+passives stays as rows of the project's own for start-up, loop margin
+and the closed-loop step. Earlier crossing runs on this design's way
+found the READY failures that are noted below.
 
 Failures met and their fixes
 ----------------------------
@@ -120,13 +219,14 @@ Timestep too small in the macro benches
    0.2 ns edges and no breakpoints, with Gear integration.
 
 PMOS overshoot at ss_cold
-   The VBP0 diode sits at |VDS| = VSG while the core PMOS has 0.45 V, so
+   The VBP0 diode sits at \|VDS\| = VSG while the core PMOS has 0.45 V, so
    the preset gave 9.8% of PMOS overshoot at ss_cold against 10% allowed.
    The VBP0 current was cut by 7%.
 
 READY margin at ss_cold
    With five settle cycles the output common mode settled 4 ns before
-   READY at ss_cold. A sixth cycle was added.
+   READY at ss_cold. A sixth cycle was added then. The present sequence
+   has nine counted cycles in all (see above).
 
 OTA out of headroom at a crossing of the ranges
    The crossing runs (ss at 1.62 V and -40 C with low resistance) found
@@ -141,8 +241,8 @@ CS gates pushed by RFIN at wake-up
    With the new OTA the wake bench at ss_cold read 17% PMOS overshoot,
    then 65% NMOS overshoot once S_OUT was mended (below). Three causes
    were found in turn. The VBP0 sink had to pull VBP, C_CC and C_CP down
-   from VDDA, and VBP lagged VBP0 by 0.3 V, so the VBP0 copy is now 1/5
-   (560 uA), C_CC is 3 pF and the preset switches are 10 um. S_OUT was a
+   from VDDA, and VBP lagged VBP0 by 0.3 V, so the VBP0 copy was made 1/5,
+   C_CC 3 pF and the preset switches 10 um (20 um since). S_OUT was a
    PMOS alone, which is off at ss, -40 C once OUTN falls below about
    1 V, and OUTN fell to 4 mV while the NMOS came up first; it is now a
    transmission gate. Last, RFIN rises 0.37 V while the DC block charges,
@@ -151,7 +251,7 @@ CS gates pushed by RFIN at wake-up
    and -40 C, whatever its width (40 um and a 1.5 kohm R_BN were tried).
    The sequencer now keeps the CS lines down for three cycles while RFIN
    settles, and the gates then rise from below, where S_BN conducts. The
-   worst overshoot is now about 1%, with READY 42 ns after settling at
+   worst overshoot was then about 1%, with READY 42 ns after settling at
    ss_cold.
 
 DC block of 1 nF
@@ -166,13 +266,86 @@ Tone gain of a silent input
 
 Common-mode offset with mismatch
    With 20 mismatch samples at each corner the largest offset of OUTN or
-   OUTP from VCMT is well above the 20 mV row. The core's output
-   resistance, about 180 ohm, turns the replica's current error into an
-   OUTN offset, near 25 mV for one sigma. Attempts, each against the 20 mV
-   row: 1/10 replicas, 51.5 mV at ss_hot; 1/5 replicas, 28.6 mV at ss_hot
-   (31.3 mV at ss_cold in the whole run); an OTA pair of four times the
-   area, 27.1 mV, with 6 dB less loop gain at ss_cold, so it was taken
-   back. After the OTA change above, one sample at tt reads 61 mV, from the
-   replica alone (VCSR is within 3 mV of VCMT there). The row stays open.
-   Sensing the core's OUTN in the loop would remove the cause, but it
-   changes the architecture and needs its own review first.
+   OUTP from VCMT was well above the 20 mV row, because the loop sensed
+   only the replica. Attempts, each against the 20 mV row: 1/10 replicas,
+   51.5 mV at ss_hot. With 1/5 replicas, 28.6 mV at ss_hot (31.3 mV at
+   ss_cold in a whole run). With an OTA pair of four times the area,
+   27.1 mV, but 6 dB less loop gain at ss_cold, so it was taken back.
+   After the OTA change above, 85 mV at ss_cold. The core trim path fixed it: 14.7 mV on the schematic
+   at ss_cold, and 13.6 mV at worst (ff_cold) on the extracted core.
+
+Noise and headroom margins
+   The first circuit read 4.54 dB at ss_hot and 0.029 V of M_CSP margin
+   with mismatch. A larger R_CG alone (330 to 390 ohm) gave 4.48 dB. A CS
+   pair 1.25 times wider at the same current density gave 4.22 dB, and a
+   PMOS 1.5 times wider on top 4.16 dB, with R_CG at 450 ohm and R_CS
+   re-tuned for balance (runs of the noise, balance, ac and op benches at
+   tt, ss_hot and ff_cold on scratch copies). A PMOS twice as wide read
+   4.14 dB but -8.9 dB of S11 at ff_cold, so 1.5 was kept. The lower
+   OUTP level also gives M_CSP more \|VDS\|. The extracted core reads
+   4.25 dB, 0.75 dB under the limit and a little short of the 0.8 dB
+   aimed at. More would need more current than the power row leaves.
+
+Trim capacitor loaded with the preset error
+   The plan's order, S_OUT opening a cycle before S_F and the VBP preset
+   are released with S held on OUTN, stored 0.46 V on C_F at ss_cold,
+   because VBP's open-loop preset sits far from its level there and VCSR
+   ends near a rail. At tt the first wake-up then settled 363 ns after
+   release. A second form held S on VCSR until a cycle after the loop
+   closed, which works off the core's offset through the trim alone. It
+   failed at ss_cold (308 ns). The third, in use, takes up the offset in
+   C_F while the loop runs on the replica and hands the OTA over to S one
+   cycle before READY.
+
+S_BP as an NMOS switch
+   GP comes down from VDDA at wake-up, where an NMOS switch with its gate
+   at VDDA is off, so GP lagged VBP by up to 0.3 V and the PMOS current by
+   several mA. S_BP is now a transmission gate.
+
+The NMOS line won the race
+   With both CS lines released together, the NMOS current led the PMOS
+   current by 5 to 10 ns, and the tied outputs fell to 0.4 V at tt. A
+   capacitor on VBN helped at tt and, above 4 pF, hurt at ss_cold, and a VBP0
+   preset fed from a copy of M_CSN at VBN was worse (0.38 V), because
+   VBP0 then starts from VDDA. The PMOS line now comes up a cycle
+   earlier, and the outputs come down to their level from above. The
+   4 pF on VBN stays.
+
+Replica finger widths
+   The CS replica first had 22.5 um PMOS fingers against the core's 15 um.
+   The kit's models are binned by width, and the replica sat 60 mV from
+   the core at ss, 1.62 V, 85 C with high passives, which the trim then had
+   to work off during wake-up. With the core's finger widths the op bench
+   reads it within 5 mV at tt, ss_cold and six of the crossings, and at
+   17 to 18 mV at sf and fs, where the NMOS and PMOS move apart.
+
+Switch charge at the hand-over
+   A 10 um S_BN left enough channel charge on GN when it opened to step
+   the NMOS current by about 5%, which restarted the 3% settling window
+   one cycle before READY. S_BN is now 4 um and S_BP 5 and 5 um.
+
+A series switch in the loop
+   S_G, between S and the follower gate, was first 2 and 4 um. With the
+   follower gate it made a pole near 50 MHz, and the loop read 50 degrees
+   of margin at ss_cold with 7 dB of gain margin. At 20 and 40 um it reads
+   74 degrees, and 80 with S_G shorted.
+
+Slow settling of OUTN at ss_cold
+   At ss_cold the core's output resistance with C_CS settles OUTN with a
+   time constant near 40 ns, and S_F at 2 and 4 um let S lag OUTN by
+   20 mV when the trim took over, so READY came 28 ns before the PMOS
+   current had settled on the extracted core. S_F is now 10 and 20 um,
+   S_OUT 20 and 20 um, and the loop closes a cycle earlier in the charge
+   step. The READY margin at ss_cold is 14.7 ns, the thinnest of the
+   corners.
+
+Device names in the extracted core
+   The op, noise and wake benches probed the core's devices by name, which
+   the extracted netlist does not keep. The CS currents are now read
+   through ammeters on the CS pair's own source pins, M_CSP's VDSAT from
+   the replica PMOS, and the noise bench names only the fixture's
+   resistors.
+
+IIP3 floor
+   See Benches. The deck's tolerances and time step made no difference
+   (reltol 1e-5, a 1 ps step, Gear). The drift under the tones did.

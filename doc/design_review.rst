@@ -26,26 +26,27 @@ or row now covers it.
        The op bench reads 0.34 V of headroom at ss_cold.
      - op bench, row vbcg_headroom (at least 0.25 V, every corner)
    * - R2
-     - M_CSP's |VDS| equals I_CG R_CG and is smallest at low resistance
+     - M_CSP's \|VDS\| equals I_CG R_CG and is smallest at low resistance
        and 85 C, where the two-tone swing pushes it into triode.
      - margin on gain and IIP3
-     - R_CG of 330 ohm (0.5 V drop) and a 300 um M_CSP with VSG near
-       0.95 V. The smallest margin is 0.07 V at ss_hot.
+     - R_CG of 450 ohm (0.6 V drop) and a 450 um M_CSP. The smallest
+       margin is 0.19 V at ss_hot, and 0.16 V with mismatch.
      - op bench, row csp_vds_margin at every corner; iip3 at every corner
    * - R3
      - The noise budget used 20 mS where R_SRC leaves gm' of 17 mS, and
        took output balance for noise cancelling.
      - margin on NF
-     - The stage is sized for balance and the residual CG noise is
-       printed. M_CSN was widened to 200 um because it is the largest
-       contributor after the source.
-     - noise bench at every corner, printing each contributor's share
+     - The stage is sized for balance. The CS pair, the largest
+       contributor after the source, now takes 4.6 mA at tt (250 and
+       450 um). The extracted core reads 4.25 dB at ss_hot.
+     - noise bench at every corner
    * - R4
      - Balance caps the gain near 15.6 dB at tt, and the coupling loss and
        output poles left 12.7 to 13.2 dB at ss_hot and 2 GHz.
      - margin on gain
      - The larger R_CG of R2 and coupling capacitors of about ten times
-       each CS gate raise it. The ac bench reads 15.5 dB at ss_hot.
+       each CS gate raise it. The ac bench reads 15.8 dB at ss_hot on the
+       extracted core.
      - ac bench at every corner, printing gain at 2 GHz
    * - R5
      - The power-down current was taken on VDDA alone, while a running
@@ -95,10 +96,9 @@ or row now covers it.
        through the core's output resistance, and no binding row applied
        mismatch.
      - margin on M_CSP headroom and common mode
-     - Rows with 20 mismatch samples at every corner were added. The
-       replicas went from 1/10 to 1/5. The M_CSP margin and gain rows are
-       met, and the common-mode row is missed (about 25 mV for one sigma)
-       and stands in the open list.
+     - Rows with 20 mismatch samples at every corner were added, and the
+       replicas went from 1/10 to 1/5. The common-mode row was missed
+       (85 mV) until the core trim path below, and it now reads 13.6 mV.
      - op and ac benches with mismatch, rows csp_vds_margin_mismatch,
        cm_error_mismatch and gain_mismatch
    * - C3
@@ -108,3 +108,111 @@ or row now covers it.
      - Not built yet. The pdown bench counts the kit clock gate, inverter
        and buffers on VDDD, and the routed netlist comes with the flow.
      - open list (pdown_routed_sequencer)
+
+The core trim path
+------------------
+
+The trim path that took the loop's DC level from the core (R_F from OUTN
+to the OTA's sensing node S, C_F from S to the CS replica's drain) was
+reviewed by hand on the revised plan, before it was built, and the first
+circuit was reviewed from one whole run and copies of its decks (W1, W2).
+The rows below give what was then built and run. Two changes to the
+reviewed form came from the wake bench and have had no review of their
+own: S_F holds S on OUTN while the loop senses the replica alone, and a
+switch hands the OTA input from the replica to S one cycle before READY
+(the design notes give the failing runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A weighted sum of the replica's drain and filtered OUTN divides the
+       fast replica path by the weight, 36 degrees at ss_cold.
+     - blocks loop_pm
+     - Complementary RC, so the replica path keeps its full weight. The
+       loop reads 74 degrees at ss_cold on the extracted core.
+     - loop bench at every corner
+   * - T2
+     - R_F in a DC divider leaves a residual weight of 0.18, not the
+       intended 0.1.
+     - eats the 20 mV row
+     - No DC path joins OUTN to VCSR. The row reads 13.6 mV at worst.
+     - op bench, row cm_error_mismatch (20 samples, every corner)
+   * - T3
+     - A held sensing node multiplies a start error by (1 - a)/a and
+       settles after READY.
+     - blocks wake_time
+     - The complementary RC passes a start error one to one, and C_F
+       takes up the replica's offset before the trim is handed over.
+     - wake bench, row ready_margin
+   * - T4
+     - With fc low from a cold start, the loop stays pinned until C_F
+       charges.
+     - blocks startup_ss_cold_res_low
+     - S follows VCSR through C_F at once. The start-up bench reads
+       2.0 mV at that crossing and 6.2 mV at worst.
+     - startup bench, rows startup and startup_ss_cold_res_low
+   * - T5
+     - A break at S with the follower gate on the driven side hides its
+       pole.
+     - false pass near 45 degrees
+     - The loop bench opens the loop between S and the follower gate and
+       puts a copy of the follower on the returned side.
+     - loop bench
+   * - T6
+     - At 25 ns the trim loop rings with a damping of 0.35 to 0.5.
+     - eats wake and READY margins
+     - 100 kohm and 1 pF, so the trim crosses near 1.6 MHz.
+     - step and wake benches
+   * - T7
+     - The phase margin cannot see a ringing trim.
+     - a row passes a ringing loop
+     - A 50 uA step into OUTN, with VBP's overshoot held under 10%. It
+       reads 0.41% at worst.
+     - step bench, row step_overshoot at every corner
+   * - T8
+     - With S_OUT closed when S_F opens, C_F stores 10 to 20 mV of preset
+       error.
+     - eats the 20 mV and 3% windows
+     - The plan's order was built first and stored 0.46 V at ss_cold,
+       because VBP's open-loop preset is far from its level there. C_F
+       now takes up the offset while the loop runs on the replica, and
+       the trim takes over one cycle before READY, after S_OUT has opened.
+     - wake bench at every corner and at the crossings
+   * - T9
+     - With fc low and 25 ns, start-up captures on OUTN and overshoots.
+     - eats startup margin
+     - 100 ns, as T6.
+     - startup bench at every corner and at the slow and cold crossing
+   * - T10
+     - The loop margin depends on the replica's output resistance, which
+       mismatch moves.
+     - 30 degrees at 0.6 of the replica's gain
+     - 100 ns, as T6. With 20 samples at the slow and cold crossing with
+       low passives the margin reads 98 degrees and the step 1.3%.
+     - rows loop_pm_mismatch_ss_cold_res_low and
+       step_overshoot_mismatch_ss_cold_res_low
+   * - W1
+     - The charge step pulled both outputs 0.85 V below their level, and
+       settling took 100 ns more.
+     - eats the wake-up margin
+     - The PMOS line comes up a cycle before the NMOS line, S_BP is a
+       transmission gate and VBN has 4 pF, so the outputs stay near or
+       above their level. The lowest output level at tt is now 0.95 V
+       against 1.21 V, and READY is 240 ns after release at every corner.
+     - wake bench, out_low_v at every corner
+   * - W2
+     - The IIP3 figure moved with tone level, so the deck read a floor.
+     - figure of unknown error
+     - The bias and trim drift a few mV under the tones for some 200 ns,
+       which leaked into the IM3 bins. The record now starts at 360 ns,
+       after settling, with a Hann window. On the extracted core it moves
+       0.10 dB at tt and 0.11 dB at ss_cold between -35 and -25 dBm
+       tones.
+     - iip3 bench, and the pair of runs in the design notes

@@ -158,6 +158,15 @@ proc dummies {name device x y finger fingers contact} {
     }
 }
 
+# A CS device with its dummies, straps and gate bars; returns the half width of the group
+proc fingered {name device x y finger fingers contact gate_x source} {
+    put $name $device $x $y w $finger l 0.15 nf $fingers guard 0
+    dummies ${name}_dummy $device $x $y $finger $fingers $contact
+    straps $x $y $finger $fingers $source OUTN
+    gates $x $y $finger $fingers $contact $gate_x
+    expr {($fingers / 2.0 + 2) * $::pitch + 0.145}
+}
+
 # Pads of a high-po resistor centred on x y: top and bottom metal1
 proc pad_y {y length side} {
     expr {$y + $side * ($length / 2.0 + 1.0)}
@@ -220,11 +229,7 @@ drop OUTP 52 [expr {$y + 1.6}]
 
 # M_CSN with dummy fingers
 set x 75
-put m_csn nfet_01v8 $x $y w $csn_finger l 0.15 nf $csn_fingers guard 0
-dummies csn_dummy nfet_01v8 $x $y $csn_finger $csn_fingers 0.16
-straps $x $y $csn_finger $csn_fingers VSSCS OUTN
-gates $x $y $csn_finger $csn_fingers 0.16 79
-set group [expr {($csn_fingers / 2.0 + 2) * $pitch + 0.145}]
+set group [fingered m_csn nfet_01v8 $x $y $csn_finger $csn_fingers 0.16 79 VSSCS]
 ring $x $y [expr {2 * $group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
 rect m1 [expr {$x - $group - 1.2}] 1 [expr {$x - $group - 0.8}] $y
 foreach sx {73 75 77} {
@@ -237,11 +242,7 @@ drop OUTN 71 [expr {$y + 2}]
 
 # M_CSP with dummy fingers, in its own well
 set x 100
-put m_csp pfet_01v8 $x $y w $csp_finger l 0.15 nf $csp_fingers guard 0
-dummies csp_dummy pfet_01v8 $x $y $csp_finger $csp_fingers 0.205
-straps $x $y $csp_finger $csp_fingers VDDCS OUTN
-gates $x $y $csp_finger $csp_fingers 0.205 105.5
-set group [expr {($csp_fingers / 2.0 + 2) * $pitch + 0.145}]
+set group [fingered m_csp pfet_01v8 $x $y $csp_finger $csp_fingers 0.205 105.5 VDDCS]
 set ring_x [expr {$x + $group + 1.0}]
 ring $x $y [expr {2 * $group + 2.0}] [expr {$csp_finger + 2.6}] n {viagr 100}
 rect nwell [expr {$x - $group - 1.6}] [expr {$y - $csp_finger / 2.0 - 1.9}] [expr {$x + $group + 1.6}] [expr {$y + $csp_finger / 2.0 + 1.9}]

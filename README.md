@@ -5,8 +5,9 @@ iris_lna is an inductorless wideband LNA hard macro for SKY130, for a multi-stan
 a differential output. A common-gate stage makes the input match and one output phase, and a
 complementary current-reuse common-source stage, driven from the same input node, makes the other
 phase and cancels the common-gate device's channel noise. A replica-bias loop with a five-transistor
-OTA holds the output common mode, and a SystemVerilog sequencer brings the bias up from power-down
-and raises READY.
+OTA holds the output common mode. The replicas set its speed, and a slow trim path from OUTN sets its
+level, so replica mismatch does not reach the outputs. A SystemVerilog sequencer brings the bias up
+from power-down and raises READY.
 
 ```
           VDDA                           VDDA
@@ -23,48 +24,64 @@ and raises READY.
            |
           VSS
 
-  lna_cmfb: CG replica (VCMT) and CS replica -> five-transistor OTA -> VBP
+  lna_cmfb: CG replica (VCMT), CS replica (VCSR) and OUTN through R_F, C_F -> OTA -> VBP
   lna_bias: IREF mirrors for VBCG, VBN, VBP0 and the OTA tail, power-down clamps
-  lna_seq:  PD, CLK, RST_N -> kit clock gate -> synchroniser and step counter -> bias_pd, fc, READY
+  lna_seq:  PD, CLK, RST_N -> kit clock gate -> synchroniser and step counter
+            -> bias_pd, csp_pd, csn_pd, fc, tie, trim_hold, READY
 ```
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one `signoff run` of
-`signoff/iris_lna.toml` at the five corners of the specification (tt; ss at 1.62 V with -40 C and
-85 C; ff at 1.98 V with -40 C and 85 C, with resistors and capacitors high when cold and low when
-hot). Worst is the worst corner's value; mismatch rows take 20 fixed-seed samples at each corner.
+lna_core is drawn in Magic and every bench simulates its extracted netlist (capacitance only).
+lna_bias and lna_cmfb are still schematics with estimated wire loads between the blocks. The
+figures below come from one whole `signoff run signoff/iris_lna.toml` on this revision, at the five
+corners of the specification (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and
+85 C, with resistors and capacitors high when cold and low when hot). Worst is the worst corner's
+value, and mismatch rows take 20 fixed-seed samples at each corner. `make check` writes that run's
+report to build/signoff/iris_lna/report.json and its table to build/signoff/iris_lna/spec/table.md.
 
-| Figure | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.5 dB | ss_hot | ac |
-| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -11.7 dB | ff_cold | ac |
-| Noise figure at 1 GHz | at most 5 dB | 4.54 dB | ss_hot | noise |
-| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.47 dB | tt | noise |
-| IIP3, 1.0 and 1.1 GHz tones, 40 ns record | at least -12 dBm | +2.0 dBm | ff_hot | iip3 |
-| Supply power, both pins, active | at most 18 mW | 13.7 mW | tt | power |
-| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 0.76 uA | ff process | pdown |
-| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 260 ns | ss_cold | wake |
-| CS current overshoot during wake-up | at most 10% | 2.7% | ss_hot | wake |
-| READY after settling (project row) | at least 0 ns | 33.9 ns | ff_cold | wake |
-| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.4 dB | ss_hot | func |
-| Replica-bias loop phase margin | at least 45 deg | 91.2 deg | ss_cold | loop |
-| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.4 mV | ff_hot | startup |
-| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.31 dB | tt | balance |
-| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 1.4 deg | tt | balance |
-| M_CSP headroom with mismatch (project row) | at least 0 V | 0.029 V | ss_hot | op |
-| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 85 mV, missed | ss_cold | op |
-| Model gain against the transistors at 1 GHz | at most 0.5 dB | not built | | model |
+| Figure | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.8 dB | ss_hot | ac | extracted core |
+| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -8.7 dB | ff_cold | ac | extracted core |
+| Noise figure at 1 GHz | at most 5 dB | 4.25 dB | ss_hot | noise | extracted core |
+| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.22 dB | tt | noise | extracted core |
+| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +4.0 dBm | ff_cold | iip3 | extracted core |
+| Supply power, both pins, active | at most 18 mW | 15.47 mW | tt | power | extracted core |
+| Supply power, both pins, active | at most 18 mW | 15.47 mW | tt | power | schematic, `signoff sim ... power --corner tt --schematic` |
+| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 1.15 uA | ff process | pdown | extracted core |
+| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake | extracted core |
+| CS current overshoot during wake-up | at most 10% | 1.1% | ss_hot | wake | extracted core |
+| READY after settling (project row) | at least 0 ns | 14.7 ns | ss_cold | wake | extracted core |
+| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 17.5 dB | ss_hot | func | extracted core |
+| Replica-bias loop phase margin | at least 45 deg | 74 deg | ss_cold | loop | extracted core |
+| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 0.41% | ss_hot | step | extracted core |
+| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.2 mV | ff_hot | startup | extracted core |
+| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.23 dB | tt | balance | extracted core |
+| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 4.3 deg | tt | balance | extracted core |
+| M_CSP headroom with mismatch (project row) | at least 0 V | 0.16 V | ss_hot | op | extracted core |
+| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 13.6 mV | ff_cold | op | extracted core |
+| Model gain against the transistors at 1 GHz | at most 0.5 dB | not built | | model | |
 
-The verdict of that run is SIGNOFF OPEN. Every item that is not met or not built yet stands in
-`signoff/pending` with its reason, and CI prints that list. The design, its benches and the failures
-met on the way are described in `doc/design_notes.rst`, and the design review in
-`doc/design_review.rst`.
+In power-down at ff and 85 C, 0.73 uA of the 1.15 uA is off-state leakage of the analog devices
+on VDDA, and 0.42 uA flows on VDDD. The verdict of that run is SIGNOFF OPEN. Every item that is not met or not built yet
+stands in `signoff/pending` with its reason, and CI prints that list.
+
+The drawn core has its own configuration, `signoff/lna_core.toml`, of kind analog. Its run ends
+SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with
+netgen, the core's gain row at tt, ss_cold and ff_hot, and its planted layout fault caught. The core
+is 290 by 179 um (51,910 um2).
+
+![lna_core layout](doc/lna_core.png)
+
+The design, its benches and the failures met on the way are described in `doc/design_notes.rst`,
+and the design review in `doc/design_review.rst`.
 
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus's `ivlng` interface,
-Icarus Verilog, Yosys with `read_slang`, Tcl 8.6 and GNU make, and the sky130A kit under `$PDK_ROOT`
+Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout (its Python module under
+`$PYTHON_EXE`, for the layout picture), Tcl 8.6 and GNU make, and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is on the open list.
 
@@ -74,21 +91,22 @@ READY's time and the gain:
 
     bash .ci/run demo
 
-The second runs the tests, which is what CI runs. It builds everything, runs `signoff run` whole,
-prints the open list, and ends with the measurement scripts' own tests and their count:
+The second runs the tests, which is what CI runs. It builds everything, the drawn core included, runs
+`signoff run` whole on both configurations, prints the open list, and ends with the measurement scripts' own tests and their count:
 
     bash .ci/run
 
 Both install make and Tcl where they are missing, then call `make demo` and `make check`.
 
-While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`.
+While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`, the layout is
+`make layout` (into build/layout), and its picture is `make doc/lna_core.png`.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input, biased near 0.4 V inside; the board's DC block must be at most 100 pF |
-| OUTP, OUTN | output | differential output to the mixer, both near VDDA - 0.5 V |
+| OUTP, OUTN | output | differential output to the mixer, both near VDDA - 0.6 V |
 | IREF | input | 50 uA into the pin; grounded inside in power-down |
 | PD | input | power-down, active high, asynchronous to CLK |
 | CLK | input | 50 MHz clock; it may keep running in power-down |
@@ -102,7 +120,8 @@ While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`
 |---|---|
 | circuits/ | lna_core, lna_cmfb, lna_bias (the leaf blocks), lna_analog and iris_lna (the levels above) |
 | rtl/ | lna_seq (kit clock gate and sequencer core) in SystemVerilog |
+| layout/ | the Magic script that draws lna_core, and the picture script |
 | benches/ | one ngspice deck a bench, the shared fixtures in env/, the d_cosim wrapper in cosim/, and the Tcl measurement scripts in post/ |
-| signoff/ | the configuration, the copy of the locked limits, and the open list |
+| signoff/ | the macro's configuration, the drawn core's configuration, the copy of the locked limits, and the open list |
 | tests/ | the measurement scripts' tests, and planted faults in faults/ |
-| doc/ | design notes and design review |
+| doc/ | design notes, design review and the layout picture (made by `make doc/lna_core.png`) |
