@@ -54,8 +54,8 @@ XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
 XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=2
 + ad=3.63 as=7.25 pd=13.08 ps=26.16
-* 4 pF slows VBN's rise to that of the VBP line, which carries C_CC and
-* C_CP, so that the CS currents rise together while the outputs are tied
+* 4 pF slows VBN's rise, so the NMOS current arrives gently on the tied
+* outputs, which the PMOS line has already lifted
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * VBP0: 1/5 copy of M_CSP, the open-loop preset. 700 uA rather than 750,
