@@ -88,6 +88,12 @@ proc drop {net x y0} {
     rect via2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
 }
 
+# A strap on metal2 taken up through a via2 at y0, its lower edge, and raised to its track
+proc tap {net x y0} {
+    rect via2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y0 + 0.4}]
+    drop $net $x $y0
+}
+
 proc ring {x y gw gh kind sides} {
     if {$kind eq "n"} {
         set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
@@ -222,10 +228,8 @@ rect m1 [expr {$ring_x - 0.4}] 1 [expr {$ring_x + 0.1}] [expr {$y - 3}]
 straps $x $y $cg_finger $cg_fingers RFIN OUTP
 gates $x $y $cg_finger $cg_fingers 0.16 $x
 drop VBCG $x [expr {$y - $cg_finger / 2.0 - 0.61}]
-rect via2 47.8 [expr {$y - 2}] 48.2 [expr {$y - 1.6}]
-drop RFIN 48 [expr {$y - 2}]
-rect via2 51.8 [expr {$y + 1.6}] 52.2 [expr {$y + 2}]
-drop OUTP 52 [expr {$y + 1.6}]
+tap RFIN 48 [expr {$y - 2}]
+tap OUTP 52 [expr {$y + 1.6}]
 
 # M_CSN with dummy fingers
 set x 75
@@ -233,12 +237,10 @@ set group [fingered m_csn nfet_01v8 $x $y $csn_finger $csn_fingers 0.16 79 VSSCS
 ring $x $y [expr {2 * $group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
 rect m1 [expr {$x - $group - 1.2}] 1 [expr {$x - $group - 0.8}] $y
 foreach sx {73 75 77} {
-    rect via2 [expr {$sx - 0.2}] [expr {$y - 2.4}] [expr {$sx + 0.2}] [expr {$y - 2}]
-    drop VSSCS $sx [expr {$y - 2.4}]
+    tap VSSCS $sx [expr {$y - 2.4}]
 }
 drop GN 79 [expr {$y - $csn_finger / 2.0 - 0.61}]
-rect via2 70.8 [expr {$y + 2}] 71.2 [expr {$y + 2.4}]
-drop OUTN 71 [expr {$y + 2}]
+tap OUTN 71 [expr {$y + 2}]
 
 # M_CSP with dummy fingers, in its own well
 set x 100
@@ -249,12 +251,10 @@ rect nwell [expr {$x - $group - 1.6}] [expr {$y - $csp_finger / 2.0 - 1.9}] [exp
 stack $ring_x [expr {$y + 4}] 1 3
 drop VDDA $ring_x [expr {$y + 4}]
 foreach sx {94 96 98} {
-    rect via2 [expr {$sx - 0.2}] [expr {$y - 2.4}] [expr {$sx + 0.2}] [expr {$y - 2}]
-    drop VDDCS $sx [expr {$y - 2.4}]
+    tap VDDCS $sx [expr {$y - 2.4}]
 }
 drop GP 105.5 [expr {$y - $csp_finger / 2.0 - 0.65}]
-rect via2 103.8 [expr {$y + 2}] 104.2 [expr {$y + 2.4}]
-drop OUTN 104 [expr {$y + 2}]
+tap OUTN 104 [expr {$y + 2}]
 
 # Switches: S_BN, S_BPN, S_OUTN, S_OUTP, S_BPP
 foreach {name device x source drain gate size} {
@@ -281,10 +281,8 @@ foreach {name device x source drain gate size} {
     rect m2 [expr {$x - 0.4}] [expr {$y + 0.4}] [expr {$x + 1.5}] [expr {$y + $half - 0.2}]
     rect via1 [expr {$x - 0.37}] [expr {$y - $half + 0.3}] [expr {$x - 0.11}] [expr {$y - 0.5}]
     rect via1 [expr {$x + 0.11}] [expr {$y + 0.5}] [expr {$x + 0.37}] [expr {$y + $half - 0.3}]
-    rect via2 [expr {$x - 1.3}] [expr {$y - $half + 0.4}] [expr {$x - 0.9}] [expr {$y - $half + 0.8}]
-    drop $source [expr {$x - 1.1}] [expr {$y - $half + 0.4}]
-    rect via2 [expr {$x + 0.9}] [expr {$y + $half - 0.8}] [expr {$x + 1.3}] [expr {$y + $half - 0.4}]
-    drop $drain [expr {$x + 1.1}] [expr {$y + $half - 0.8}]
+    tap $source [expr {$x - 1.1}] [expr {$y - $half + 0.4}]
+    tap $drain [expr {$x + 1.1}] [expr {$y + $half - 0.8}]
     rect m1 [expr {$x - 0.145}] [expr {$y - $half - $contact - 0.3}] [expr {$x + 0.145}] [expr {$y - $half - $contact}]
     rect m1 [expr {$x - 0.4}] [expr {$y + $half + $contact}] [expr {$x + 0.4}] [expr {$y + $half + $contact + 0.9}]
     stack $x [expr {$y + $half + $contact + 0.45}] 1 3
