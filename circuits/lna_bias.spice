@@ -58,10 +58,10 @@ XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=2
 * outputs, which the PMOS line has already lifted
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* VBP0: 1/5 copy of M_CSP, the open-loop preset. 700 uA rather than 750,
-* because the diode's larger |VDS| would otherwise preset the core PMOS
-* about 10% above its settled current at ss_cold. The 1/5 scale is for
-* speed: this sink alone pulls VBP, C_CC and C_CP down from VDDA at wake-up.
+* VBP0: 1/5 copy of M_CSP at 700 uA, the open-loop preset. It follows IREF
+* while the CS current does not, so it sits 50 to 80 mV above the loop's
+* VBP at tt and ss_cold, and the loop takes that up once fc falls. The 1/5
+* scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
 XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
 + ad=10.15 as=15.23 pd=36.16 ps=54.24
 XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6

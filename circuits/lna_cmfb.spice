@@ -32,8 +32,8 @@ XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6
 XRF S OUTN VSS sky130_fd_pr__res_high_po_0p35 l=92
 XCF S VCSR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * While TH is high the follower gate G senses VCSR alone and S_F holds S
-* on OUTN, so once the replica loop has settled C_F holds exactly the
-* replica's offset from the core. TH then hands G over to S, which
+* on OUTN, so once the replica loop has settled C_F holds the replica's
+* offset from the core. TH then hands G over to S, which
 * starts on OUTN's own level, so the trim starts with only what OUTN has
 * left to settle.
 * S_F 10 and 20 um, so that S follows OUTN within a few ns at ss_cold,

@@ -346,6 +346,13 @@ Device names in the extracted core
    the replica PMOS, and the noise bench names only the fixture's
    resistors.
 
+Benches broken by the new hierarchy
+   Once iris_lna wrapped lna_top, the pdown bench's probe of the internal
+   clock (xdut.gclk) named no vector and the power-down row gave no value,
+   and the planted OTA fault's patch no longer applied to the changed
+   lna_cmfb. The probe is now xdut.xtop.gclk and the patch was made anew
+   against the present netlist. Both were found by a whole run.
+
 IIP3 floor
    See Benches. The deck's tolerances and time step made no difference
    (reltol 1e-5, a 1 ps step, Gear). The drift under the tones did.

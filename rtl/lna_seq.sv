@@ -34,16 +34,16 @@ module lna_seq #(
         .CHARGE_CYCLES (CHARGE_CYCLES),
         .SETTLE_CYCLES (SETTLE_CYCLES)
     ) core (
-        .gclk    (gclk),
-        .rst_n   (rst_n),
-        .pd      (pd),
-        .bias_pd (bias_pd),
-        .csp_pd  (csp_pd),
-        .csn_pd  (csn_pd),
+        .gclk      (gclk),
+        .rst_n     (rst_n),
+        .pd        (pd),
+        .bias_pd   (bias_pd),
+        .csp_pd    (csp_pd),
+        .csn_pd    (csn_pd),
         .fc        (fc),
         .tie       (tie),
         .trim_hold (trim_hold),
-        .ready   (ready)
+        .ready     (ready)
     );
 
 endmodule

@@ -16,16 +16,16 @@ module lna_seq_cosim (
     logic ready;
 
     lna_seq_core core (
-        .gclk    (inputs[2]),
-        .rst_n   (inputs[1]),
-        .pd      (inputs[0]),
-        .bias_pd (bias_pd),
-        .csp_pd  (csp_pd),
-        .csn_pd  (csn_pd),
+        .gclk      (inputs[2]),
+        .rst_n     (inputs[1]),
+        .pd        (inputs[0]),
+        .bias_pd   (bias_pd),
+        .csp_pd    (csp_pd),
+        .csn_pd    (csn_pd),
         .fc        (fc),
         .tie       (tie),
         .trim_hold (trim_hold),
-        .ready   (ready)
+        .ready     (ready)
     );
 
     // Every output but ready leaves inverted, and the netlist inverts it back on the d_cosim port.
