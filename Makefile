@@ -11,11 +11,11 @@ CORNER ?= tt
 SEQ_RTL := rtl/lna_seq_core.sv rtl/lna_seq.sv
 COSIM := build/seq/lna_seq_cosim.vvp
 
-.PHONY: all build layout demo sim test signoff check clean
+.PHONY: all build flow layout demo sim sweeps plots test signoff check clean
 
 all: build
 
-build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v layout
+build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v layout flow
 
 # the sequencer core as ngspice runs it, through d_cosim
 $(COSIM): rtl/lna_seq_core.sv benches/cosim/lna_seq_cosim.sv
@@ -28,13 +28,24 @@ build/seq/lna_seq.vvp: $(SEQ_RTL)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s lna_seq -o $@ \
 		$(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v $(SEQ_RTL)
 
-# a synthesis check against the kit's cells; the flow comes later
+# a synthesis check against the kit's cells
 build/seq/lna_seq_synth.v: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -p "read_liberty -lib $(SC_LIB); \
 		read_slang $(SEQ_RTL) --top lna_seq; synth -top lna_seq -flatten; \
 		dfflibmap -liberty $(SC_LIB); abc -liberty $(SC_LIB); opt_clean; \
 		stat -liberty $(SC_LIB); check -assert; write_verilog -noattr $@"
+
+# the sequencer through the stock flow, and the routed netlist as kit cells for the pdown bench
+FLOW_FINAL := build/flow/results/sky130hd/lna_seq/base
+
+flow: build/flow/lna_seq_routed.spice
+
+$(FLOW_FINAL)/6_final.odb: $(SEQ_RTL) flow/config.mk flow/lna_seq.sdc flow/run.tcl
+	tclsh flow/run.tcl
+
+build/flow/lna_seq_routed.spice: $(FLOW_FINAL)/6_final.odb flow/spice.tcl flow/routed_spice.tcl flow/spice_text.tcl
+	tclsh flow/spice.tcl $(FLOW_FINAL) $@
 
 # the drawn core, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -54,6 +65,15 @@ demo: build
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: IIP3 over the band and compression on the model at every corner, with transistor
+# runs beside them at tt; results in build/sweeps (summary.txt, band.csv, compression.csv, check.csv)
+sweeps: build
+	tclsh benches/model/sweep.tcl build/sweeps
+
+# the datasheet's curves, from the last make check and make sweeps
+plots:
+	python3 doc/plots.py build/signoff/iris_lna/spec build/sweeps doc
 
 test:
 	tclsh tests/run.tcl

@@ -9,11 +9,9 @@ VSRC src 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let outn_offset_mv = 1000*(v(outn) - v(outp))
-print outn_offset_mv
+set numdgt=12
+print v(outp) v(outn) > balance.txt
 ac lin 1 1e9 1e9
-let gain_imbalance_db = abs(db(v(outp)/v(outn)))
-let phase_error_deg = abs(180 - abs(180/pi*ph(v(outp)/v(outn))))
-print gain_imbalance_db phase_error_deg
+print real(v(outp)) imag(v(outp)) real(v(outn)) imag(v(outn)) >> balance.txt
 .endc
 .end

@@ -12,7 +12,10 @@ VSRC src 0 dc 0 ac 1
 .control
 set num_threads=1
 ac lin 3 0.9e9 1.1e9
-let gain = db((v(outp) - v(outn))/v(rfin))
-meas ac gain_1g_db find gain at=1e9
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata core.dat real(v(outp)) imag(v(outp)) real(v(outn)) imag(v(outn)) real(v(rfin)) imag(v(rfin))
++ real(v(brd)) imag(v(brd)) real(v(src)) imag(v(src))
 .endc
 .end

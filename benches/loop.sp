@@ -45,11 +45,9 @@ CWPDB pdb 0 15f
 .control
 set num_threads=1
 ac dec 40 1e3 1e10
-let t = -v(s)/v(sg)
-let t_re = real(t)
-let t_im = imag(t)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat t_re t_im
+set numdgt=12
+wrdata loop.dat real(v(s)) imag(v(s)) real(v(sg)) imag(v(sg))
 .endc
 .end

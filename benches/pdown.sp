@@ -1,16 +1,18 @@
 iris_lna power-down current
 .include ../circuits/lna_analog.spice
 .include ../circuits/iris_lna.spice
+.include ../build/flow/lna_seq_routed.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 VSRC src 0 dc 0
 .include env/rf_env.spice
 .include env/macro.spice
 XDRV pd_src clk_src rst_src pd clk rst_n iref vdrv vref_sup macro_drive
-XDUT rfin outp outn iref pd clk rst_n ready vdda vddd 0 iris_lna
+XDUT rfin outp outn iref pd clk rst_n ready vdda vddd 0 lna_top_routed
 CREADY ready 0 5f
 
-* PD high and the 50 MHz clock running throughout
+* PD high and the 50 MHz clock running throughout. PD holds every flop of the routed sequencer in
+* reset, so none starts the run in an arbitrary state.
 BCLK clk_src 0 v={vddd/2}*(1 + tanh(30*sin(2*pi*50e6*time - pi)))
 VRST rst_src 0 {vddd}
 VPD pd_src 0 {vddd}
@@ -22,15 +24,14 @@ VPD pd_src 0 {vddd}
 
 .control
 set num_threads=1
-save vdda#branch vddd#branch v(xdut.xtop.gclk)
+save vdda#branch vddd#branch vdda vddd xdut.xseq.core_gclk xdut.bias_pd_q xdut.csp_pd_q
++ xdut.csn_pd_q xdut.fc_q xdut.tie_q xdut.trim_q xdut.ready_q
 tran 20p 400n
-* ten whole clock periods once settled
-meas tran idda avg vdda#branch from=200n to=400n
-meas tran iddd avg vddd#branch from=200n to=400n
-meas tran gclk_max max v(xdut.xtop.gclk) from=200n to=400n
-let pd_current_ua = -1e6*(idda + iddd)
-let pd_vdda_ua = -1e6*idda
-let pd_vddd_ua = -1e6*iddd
-print pd_current_ua pd_vdda_ua pd_vddd_ua
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata pdown.dat v(vdda) i(vdda) v(vddd) i(vddd)
+wrdata pdown_logic.dat v(vddd) v(xdut.xseq.core_gclk) v(xdut.bias_pd_q) v(xdut.csp_pd_q)
++ v(xdut.csn_pd_q) v(xdut.fc_q) v(xdut.tie_q) v(xdut.trim_q) v(xdut.ready_q)
 .endc
 .end

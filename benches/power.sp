@@ -14,7 +14,6 @@ CREADY ready 0 5f
 BCLK clk_src 0 v={vddd/2}*(1 + tanh(30*sin(2*pi*50e6*time - pi)))
 VRST rst_src 0 pwl(0 0 20n 0 20.1n {vddd})
 VPD pd_src 0 0
-VHALF half 0 {vddd/2}
 
 * Gear integration, and a clock source with smooth 0.2 ns edges and no
 * breakpoints: with a pulse source, trapezoidal and Gear alike stopped at
@@ -23,15 +22,11 @@ VHALF half 0 {vddd/2}
 
 .control
 set num_threads=1
-save vdda#branch vddd#branch ready vdda vddd half
+save vdda#branch vddd#branch ready vdda vddd
 tran 20p 700n
-meas tran ready_s when v(ready)=v(half) rise=1
-let ready_ns = 1e9*(ready_s - 20e-9)
-meas tran idda avg vdda#branch from=500n to=700n
-meas tran iddd avg vddd#branch from=500n to=700n
-let power_mw = -1000*(idda*v(vdda)[0] + iddd*v(vddd)[0])
-let vdda_ma = -1000*idda
-let vddd_ua = -1e6*iddd
-print power_mw vdda_ma vddd_ua ready_ns
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata power.dat v(vdda) i(vdda) v(vddd) i(vddd) v(ready)
 .endc
 .end

@@ -24,11 +24,9 @@ XDUT vdda 0 rfin outp outn iref pd_in pd_in pd_in fc_in tie_in trim_in vdda 0 ln
 set num_threads=1
 save outp outn xdut.xcmfb.vcmt
 tran 100p 1300n uic
-let errp = abs(v(outp) - v(xdut.xcmfb.vcmt))
-let errn = abs(v(outn) - v(xdut.xcmfb.vcmt))
-meas tran outp_error avg errp from=1250n to=1300n
-meas tran outn_error avg errn from=1250n to=1300n
-let cm_error_mv = 500*(outp_error + outn_error + abs(outp_error - outn_error))
-print cm_error_mv
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata startup.dat v(outp) v(outn) v(xdut.xcmfb.vcmt)
 .endc
 .end

@@ -142,8 +142,12 @@ and loads each output with the mixer-input model (2 pF into 150 fF and
 2 kohm). Controls and clocks reach the macro through kit buffers on the
 driving chip's own rail, and IREF comes from a 50 uA source with 1 Mohm of
 output resistance that follows PD. The RF benches use lna_analog with
-static controls. power, pdown, wake and func use the whole macro with the
-sequencer in d_cosim, and startup ramps both rails with fc held low.
+static controls. power, wake and func use the whole macro with the
+sequencer in d_cosim, pdown uses it with the routed sequencer as kit
+transistors, and startup ramps both rails with fc held low. The
+measurements that read these records are the Tcl scripts in
+benches/post, and tests/measure.test checks each of them on records with
+known answers.
 
 The noise figure is taken against a source at 290 K. ngspice runs the
 source resistor at the corner's temperature, so the bench removes its
@@ -164,6 +168,100 @@ figure reads +7.24, +7.23 and +7.15 dBm at tt and +6.62, +6.59 and
 +6.51 dBm at ss_cold, so it moves 0.1 dB. With the earlier 10 to 50 ns record and a rectangular window it
 had read -3.1 dBm with -40 dBm tones and +3.8 dBm with -30 dBm tones at
 tt, because the drift of the first 200 ns leaked into the IM3 bins.
+
+The behavioural model
+----------------------
+
+model/iris_lna_model.sv is a real-number complex-envelope model of the
+whole macro, with the real sequencer RTL inside it. Every 0.25 ns it takes
+the envelope of the RFIN pin voltage at the carrier, adds the amplifier's
+own noise referred to the pin, and applies
+
+   y = g(t) H(fc) x / sqrt(1 + 2 |x|^2 / A3^2),
+
+where A3 is the pin amplitude at IIP3 and H(fc) the differential gain
+from the pin, read from a table of AC points (magnitude and phase linear
+between points). An output limit z / (1 + (|z| / Vs)^6)^(1/6) follows.
+It has no third-order term, so Vs sets compression without moving the
+IIP3, which moves by less than 0.03 dB at -30 dBm tones. g(t) is zero
+until the sequencer has released every step up to the output tie, and
+then rises as 1 - exp(-t / tau) so that it is within 3% at the settling
+time of the block run. The output settled goes high at that time,
+counted from the step after which the block run settled.
+
+The model bench (benches/model/model.tcl) runs at each corner through
+the corner's header and netlists, extracted core included:
+
+1. the model's own sequencer in Icarus, for the step times after a
+   release 0.45 ns after a CLK edge;
+2. AC from 0.4 to 2.0 GHz in 0.1 GHz steps (pin gain and match), and
+   .noise at the same points (the noise added by the amplifier, referred
+   to the pin);
+3. two -30 dBm tones at 1.0 and 1.1 GHz, read as in the iip3 bench, which
+   give A3, and one -10 dBm tone at 1 GHz, which gives Vs;
+4. lna_analog on the sequencer's step times, from C_CS at 0 V, read by
+   the wake bench's script for the settling time;
+5. the model with these parameters (gain, noise figure, IIP3 and wake-up);
+6. one -30 dBm tone at 1 GHz on the transistors, whose gain the model
+   must match within 0.5 dB.
+
+At tt (signoff sim signoff/iris_lna.toml model --corner tt) the model
+reads 18.47 dB of gain against 18.46 dB on the transistors, 3.23 dB of
+noise figure against 3.22 dB from .noise, +7.21 dBm of IIP3 against
++7.23 dBm, and settles 190.8 ns after release against 190.6 ns. The
+-10 dBm tone reads 17.88 dB, which puts Vs at 1.04 V.
+
+make sweeps runs the model bench at every corner and then sweeps the
+model: IIP3 with tones 100 MHz apart centred from 0.45 to 1.95 GHz, and
+the gain at 1 GHz from -40 to +10 dBm. At tt it also runs the transistors
+with two tones centred at 0.55 and 1.85 GHz and with one tone at -20, -10,
+-5 and 0 dBm, so that the model's curves can be read against them. The
+datasheet gives the results of its last run.
+
+Sequencer verification and flow
+-------------------------------
+
+benches/seq/seq_tb.sv checks the sequencer inside the model in Icarus.
+It releases PD at ten phases against CLK, asserts PD again 3 ns after
+each of the seven output changes and then wakes fully, pulses RST_N after
+each step and while PD is high, and keeps CLK running through a 2 us
+power-down. Each wake-up must step bias_pd, csp_pd, csn_pd, fc, tie,
+trim_hold and READY in that order, one step on each expected edge of the
+internal clock. Every output must reach its reset state within 1 ps of
+PD rising or RST_N falling. READY must rise only with settled high and
+within 300 ns of release. The internal clock must not rise with PD high
+after the first CLK edge that follows PD's rise, and it must have no
+phase shorter than half a CLK period. A reset test first counts any x or
+z on the outputs, from an all-unknown start, with PD high and with PD
+low. benches/seq/run.tcl compiles and runs the testbench, and prints
+failures and unknown_outputs.
+
+flow/run.tcl runs the kit's stock OpenROAD flow on sky130hd from the RTL
+(make flow, part of make build, about 75 s on two threads). It repairs at
+the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with
+0.1 ns of setup and hold margin. It places the 54 logic cells on a 60 by
+60 um die with a fixed router seed. The SDC sets CLK to 20 ns with 5% early and
+late derates. PD and RST_N have no phase relation to CLK, so their
+recovery and removal and the clock-gate latch's setup and hold are not
+timed. A 10 ns max delay bounds the path from either pin to every reset
+pin and to the latch instead, and their hold is false. This is safe
+because after release only the first flop can change on the first gated
+edge, and every other flop loads its reset value until bias_pd falls one
+edge later. flow/timing.tcl reads the final design and the flow's SPEF in
+OpenROAD, one Liberty corner a session, and prints the worst setup and
+hold slack over both corners and the detailed router's violation count.
+Both corners use the flow's single nominal extraction.
+
+flow/spice.tcl turns the routed design into build/flow/lna_seq_routed.spice,
+a subcircuit of kit cells on VDDD. Taps and fillers are dropped, and each
+net's extracted wire capacitance, with coupling folded in, is lumped to
+ground. lna_top_routed in circuits/iris_lna.spice uses it in place of the
+d_cosim flops and the hand-placed clock gate, and the pdown bench runs it.
+The bench holds PD high with the 50 MHz clock running and counts crossings
+of VDDD/2 by the clock gate's output and by the seven sequencer outputs
+from 200 to 400 ns. The row pd_gated_clock holds the gated clock at zero
+edges, at the pd_current row's 1.98 V and 85 C. The wake, func and power
+benches still run the flops in d_cosim.
 
 Crossings of the ranges
 -----------------------
@@ -356,3 +454,38 @@ Benches broken by the new hierarchy
 IIP3 floor
    See Benches. The deck's tolerances and time step made no difference
    (reltol 1e-5, a 1 ps step, Gear). The drift under the tones did.
+
+Steps with breakpoints in the model's wake-up block run
+   The first wake-up block run drove the sequencer's steps from PWL
+   sources with 50 ps edges, and ngspice stopped with "timestep too
+   small" at the csp_pd step, whatever the edge time, solver or
+   integration method. The steps are now B-sources with tanh edges of
+   15 ps and no breakpoints, as the clock already was, and the run takes
+   13 s at tt.
+
+Output limit that moved the IIP3
+   The model's first output limit, z / (1 + (|z| / Vs)^4)^(1/4), has a
+   fifth-order term that makes IM3 products of its own, and the model read
+   +6.73 dBm of IIP3 at tt against +7.23 dBm on the transistors. With the
+   sixth power the two agree within 0.03 dB.
+
+Wake-up record too short under a fault
+   A first planted bias fault (the VBN diode drawn 2.5 um wide) left the
+   output common mode settling 556 ns after release, beyond the model
+   bench's 480 ns record, and the bench stopped, so no model figure could
+   be read under it. It would have been caught by the power row. The
+   record is now 1000 ns, and the planted circuit fault that stands
+   is a narrow VBN mirror, which lowers the gain of the circuit and of its
+   model.
+
+Band ends left out of the AC figures
+   ngspice's meas min and max over a range read only the sweep's points
+   inside it, so the gain's worst missed 2.0 GHz by 0.02 to 0.03 dB and
+   S11 missed 0.4 GHz. The AC measurement now lives in benches/post/ac.tcl,
+   which adds points interpolated at the band's ends.
+
+Figures echoed twice
+   A command bench's stderr is read with its stdout, so the timing script
+   that echoed each corner's figures gave signoff two values of each. The
+   model, sequencer and timing scripts now print every line of a child's
+   output behind a bar or a corner name.

@@ -54,8 +54,10 @@ or row now covers it.
      - blocks pd_current
      - A kit clock gate stops the internal clock in power-down, every flop
        is held in reset, and both supply pins are summed.
-     - pdown bench at every corner with CLK running, both pins; GCLK is
-       printed
+     - pdown bench at every corner with CLK running, both pins, and the
+       routed sequencer as kit transistors; row pd_gated_clock (no edge of
+       the gated clock); seq_tb checks that the internal clock is still
+       while PD is high
    * - R6
      - Fast charge from VCMT pulled the replica node down, the OTA left its
        input range and OUTN was 135 mV low when READY was due.
@@ -79,10 +81,12 @@ or row now covers it.
        still passed, because no row read READY.
      - READY early and unseen
      - wake_ns is the later of READY and settling, and ready_margin_ns is
-       a row of its own. READY rises 240 to 260 ns after release, more
-       than 40 ns after settling at every corner.
+       a row of its own. READY rises 220 to 240 ns after release, after
+       settling at every corner.
      - wake bench with PD just after and just before a CLK edge, row
-       ready_margin (at least 0 ns, every corner)
+       ready_margin (at least 0 ns, every corner); seq_tb checks each
+       step and READY against the internal clock edge that the sequence
+       defines, at ten phases of PD against CLK
    * - C1
      - With no largest DC-block value, a 1 nF block still charges through
        100 ohm when READY rises, and OUTP sits well below its final level.
@@ -215,4 +219,6 @@ switch hands the OTA input from the replica to S one cycle before READY
        after settling, with a Hann window. On the extracted core it moves
        0.10 dB at tt and 0.11 dB at ss_cold between -35 and -25 dBm
        tones.
-     - iip3 bench, and the pair of runs in the design notes
+     - iip3 bench, and the pair of runs in the design notes; the model
+       bench takes its third-order term from -30 dBm tones on the same
+       record

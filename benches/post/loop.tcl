@@ -3,18 +3,39 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::main loop {
-    set options [wave::options $argv {re "" im ""}]
+    set options [wave::options $argv {re "" im "" return "" drive ""}]
     set positional [dict get $options {}]
     if {[llength $positional] != 1} {
-        error "usage: loop.tcl FILE --re COL --im COL"
+        error "usage: loop.tcl FILE (--re COL --im COL | --return V --drive V)"
     }
-    foreach key {re im} {
+    set ratio [expr {[dict get $options return] ne "" || [dict get $options drive] ne ""}]
+    foreach key [expr {$ratio ? {return drive} : {re im}}] {
         if {[dict get $options $key] eq ""} {
             error "option --$key is required"
         }
     }
+    if {$ratio && ([dict get $options re] ne "" || [dict get $options im] ne "")} {
+        error "give --re and --im, or --return and --drive"
+    }
 
     set data [wave::read [lindex $positional 0] frequency]
+
+    # The return ratio T = -v(return) / v(drive), from the phasors of both sides of the break
+    if {$ratio} {
+        set returned [wave::phasors $data [dict get $options return]]
+        set driven [wave::phasors $data [dict get $options drive]]
+        set re_values {}
+        set im_values {}
+        foreach a $returned b $driven {
+            lassign [wave::divide $a $b] re im
+            lappend re_values [expr {-$re}]
+            lappend im_values [expr {-$im}]
+        }
+        dict set data columns t_re $re_values
+        dict set data columns t_im $im_values
+        dict set options re t_re
+        dict set options im t_im
+    }
     set frequencies [wave::column $data frequency]
     if {[lindex $frequencies 0] <= 0} {
         error "first frequency [lindex $frequencies 0] Hz is not positive"

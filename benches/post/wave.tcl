@@ -391,6 +391,85 @@ proc wave::extremes {time values t0 t1} {
     return [list $low $high]
 }
 
+# Operating points and phasors
+
+# A record that ngspice's print wrote, one "name = value" a line (the deck sets numdgt)
+proc wave::point {name} {
+    set path [resolve $name]
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set values {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+) = (\S+)\s*$} $line -> key text]} {
+            error "$path:$line_number: not a \"name = value\" line: \"$line\""
+        }
+        if {[dict exists $values $key]} {
+            error "$path:$line_number: $key is given twice"
+        }
+        dict set values $key [number $text "$path:$line_number"]
+    }
+    if {[dict size $values] == 0} {
+        error "$path: empty file"
+    }
+    return [dict create path $path values $values]
+}
+
+proc wave::value {record name} {
+    if {![dict exists $record values $name]} {
+        error "[dict get $record path]: no value \"$name\" (has: [join [dict keys [dict get $record values]] {, }])"
+    }
+    return [dict get $record values $name]
+}
+
+# One phasor {re im} from a point record, or a list of them from an AC record,
+# read from the columns real(NAME) and imag(NAME)
+proc wave::phasor {record name} {
+    return [list [value $record real($name)] [value $record imag($name)]]
+}
+
+proc wave::phasors {data name} {
+    set result {}
+    foreach re [column $data real($name)] im [column $data imag($name)] {
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+proc wave::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc wave::magnitude {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc wave::degrees {a} {
+    variable pi
+    return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $pi}]
+}
+
+# A magnitude below 1e-10 reads -200 dB, because an exact zero (a perfect
+# match, say) has no finite figure.
+proc wave::db {magnitude} {
+    return [expr {20.0 * log10(max($magnitude, 1e-10))}]
+}
+
 # Command lines and output
 
 # Options as a dict; spec holds each default, or "" when it must be given, and widths any option of more than one value

@@ -80,9 +80,9 @@ and the design review in `doc/design_review.rst`.
 ## Getting started
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus's `ivlng` interface,
-Icarus Verilog, Yosys with `read_slang`, Magic, netgen, KLayout (its Python module under
-`$PYTHON_EXE`, for the layout picture), Tcl 8.6 and GNU make, and the sky130A kit under `$PDK_ROOT`
-(default `/opt/pdk`). `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means
+Icarus Verilog, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`), Magic, netgen, KLayout (its Python module under `$PYTHON_EXE`, for the
+layout picture), Tcl 8.6 and GNU make, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is on the open list.
 
 On a fresh machine two commands do all the set-up and the work. The first runs the whole macro
@@ -99,7 +99,14 @@ The second runs the tests, which is what CI runs. It builds everything, the draw
 Both install make and Tcl where they are missing, then call `make demo` and `make check`.
 
 While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`, the layout is
-`make layout` (into build/layout), and its picture is `make doc/lna_core.png`.
+`make layout` (into build/layout), and its picture is `make doc/lna_core.png`. The sequencer's flow
+is `make flow` (into build/flow, also part of `make build`).
+
+Two longer runs stay outside CI. `make sweeps` runs the model bench at every corner and sweeps the
+model's IIP3 over the band and its compression at 1 GHz, with a few transistor runs beside them at tt
+(about 7 minutes on 5 cores, results in build/sweeps). `make plots` draws the datasheet's curves from
+the last `make check` and `make sweeps`, and needs matplotlib for Python 3
+(`python3 -m pip install matplotlib`).
 
 ## Pins
 
@@ -120,8 +127,10 @@ While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`
 |---|---|
 | circuits/ | lna_core, lna_cmfb, lna_bias (the leaf blocks), lna_analog and iris_lna (the levels above) |
 | rtl/ | lna_seq (kit clock gate and sequencer core) in SystemVerilog |
+| model/ | the real-number complex-envelope model of the macro, with the sequencer RTL inside |
+| flow/ | the stock OpenROAD flow on sky130hd for the sequencer, its timing read, and the routed netlist's SPICE writer |
 | layout/ | the Magic script that draws lna_core, and the picture script |
-| benches/ | one ngspice deck a bench, the shared fixtures in env/, the d_cosim wrapper in cosim/, and the Tcl measurement scripts in post/ |
+| benches/ | one ngspice deck a bench, the shared fixtures in env/, the d_cosim wrapper in cosim/, the Tcl measurement scripts in post/, the model bench and sweeps in model/, and the sequencer's testbench in seq/ |
 | signoff/ | the macro's configuration, the drawn core's configuration, the copy of the locked limits, and the open list |
-| tests/ | the measurement scripts' tests, and planted faults in faults/ |
-| doc/ | design notes, design review and the layout picture (made by `make doc/lna_core.png`) |
+| tests/ | the tests of the measurement scripts, the model bench's procedures, the model, the sequencer's runner and the flow's scripts; inputs in cases/ and planted faults in faults/ |
+| doc/ | datasheet, design notes, design review, the curves (made by `make plots`) and the layout picture (made by `make doc/lna_core.png`) |
