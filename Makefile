@@ -11,7 +11,7 @@ CORNER ?= tt
 SEQ_RTL := rtl/lna_seq_core.sv rtl/lna_seq.sv
 COSIM := build/seq/lna_seq_cosim.vvp
 
-.PHONY: all build flow layout demo sim sweeps plots test signoff check clean
+.PHONY: all build flow layout tone sim sweeps plots test signoff check clean
 
 all: build
 
@@ -60,7 +60,7 @@ doc/lna_core.png: build/layout/lna_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900 600
 
 # the whole macro waking up and amplifying a 1 GHz tone at the typical corner
-demo: build
+tone: build
 	signoff sim $(CONFIG) func --corner tt
 
 sim: build

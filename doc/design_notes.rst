@@ -177,11 +177,13 @@ whole macro, with the real sequencer RTL inside it. Every 0.25 ns it takes
 the envelope of the RFIN pin voltage at the carrier, adds the amplifier's
 own noise referred to the pin, and applies
 
-   y = g(t) H(fc) x / sqrt(1 + 2 |x|^2 / A3^2),
+.. code-block:: text
+
+   y = g(t) H(fc) x / sqrt(1 + 2 |x|^2 / A3^2)
 
 where A3 is the pin amplitude at IIP3 and H(fc) the differential gain
 from the pin, read from a table of AC points (magnitude and phase linear
-between points). An output limit z / (1 + (|z| / Vs)^6)^(1/6) follows.
+between points). An output limit ``z / (1 + (|z| / Vs)^6)^(1/6)`` follows.
 It has no third-order term, so Vs sets compression without moving the
 IIP3, which moves by less than 0.03 dB at -30 dBm tones. g(t) is zero
 until the sequencer has released every step up to the output tie, and
@@ -262,6 +264,42 @@ of VDDD/2 by the clock gate's output and by the seven sequencer outputs
 from 200 to 400 ns. The row pd_gated_clock holds the gated clock at zero
 edges, at the pd_current row's 1.98 V and 85 C. The wake, func and power
 benches still run the flops in d_cosim.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that signoff applies to a copy of the
+project, and each must turn a passing row into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ota_inputs_swapped
+     - the OTA's inputs swapped in lna_cmfb, so the loop feeds back with
+       the wrong sign
+     - startup row (1210 mV at tt)
+   * - vbn_mirror_narrow
+     - the PMOS mirror that feeds the VBN diode drawn 7.5 um wide in
+       place of 75 um
+     - gain row (11.7 dB at ss_hot)
+   * - cs_lines_swapped
+     - the sequencer releases csn_pd one cycle before csp_pd
+     - seq_failures row (78 failed checks)
+   * - cg_drain_via_missing
+     - a via2 missing on M_CG's drain in the layout script
+     - LVS, in the core's own configuration
+
+The narrow VBN mirror leaves the CS pair at 0.61 mA in place of 4.6 mA,
+and it moves every figure of the model. With the patch applied to a
+scratch copy, the model bench at tt read a model gain of 14.92 dB in place
+of 18.47 dB, a noise figure of 5.12 dB in place of 3.23 dB, 3.55 mA in
+place of 8.65 mA, and a settling time of 476 ns after release, 237 ns
+after READY, in place of 191 ns. The model still matched the transistors'
+gain within 0.09 dB.
 
 Crossings of the ranges
 -----------------------
@@ -464,7 +502,7 @@ Steps with breakpoints in the model's wake-up block run
    13 s at tt.
 
 Output limit that moved the IIP3
-   The model's first output limit, z / (1 + (|z| / Vs)^4)^(1/4), has a
+   The model's first output limit, ``z / (1 + (|z| / Vs)^4)^(1/4)``, has a
    fifth-order term that makes IM3 products of its own, and the model read
    +6.73 dBm of IIP3 at tt against +7.23 dBm on the transistors. With the
    sixth power the two agree within 0.03 dB.

@@ -1,14 +1,9 @@
 `timescale 1ns/1ps
 
-// Wake-up sequencer of iris_lna, run from the gated 50 MHz clock.
-// PD high or RST_N low holds every flop in asynchronous reset, with the bias off, the CS lines held
-// off, the fast-charge switches closed and READY low. After release, two flops absorb a runt first
-// clock edge (the second is the bias_pd register itself, which saves a cycle), then a counter walks
-// the steps. The CS lines stay off for HOLD_CYCLES while the CG stage brings RFIN and the DC block to
-// their level, and the PMOS line comes up one cycle before the NMOS line. The loop then closes on the
-// replica (fc), the outputs are untied a cycle later (tie), and the core trim takes over (trim_hold)
-// one cycle before READY, once OUTN has settled, so that the trim capacitor holds the replica's
-// offset from the core.
+// Wake-up sequencer of iris_lna, run from the gated 50 MHz clock. PD high or RST_N low holds every
+// flop in asynchronous reset, with the bias off, the CS lines off, the outputs tied and READY low.
+// After release two flops absorb a runt first edge, and a counter then releases the PMOS line, the
+// NMOS line, the loop (fc), the outputs (tie) and the core trim (trim_hold) one by one, and READY last.
 
 module lna_seq_core #(
     parameter int HOLD_CYCLES = 3,

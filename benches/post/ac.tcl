@@ -15,11 +15,7 @@ wave::main ac {
     if {[llength $positional] != 1} {
         error "usage: ac.tcl FILE --outp V --outn V --in V --board V --source V --band F F --spot F"
     }
-    foreach key {outp outn in board source band} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
+    wave::require $options {outp outn in board source band}
     lassign [dict get $options band] low high
     set low [wave::number $low --band]
     set high [wave::number $high --band]

@@ -8,11 +8,7 @@ wave::main balance {
     if {[llength $positional] != 1} {
         error "usage: balance.tcl FILE --outp V --outn V"
     }
-    foreach key {outp outn} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
+    wave::require $options {outp outn}
 
     set record [wave::point [lindex $positional 0]]
     set outp [dict get $options outp]

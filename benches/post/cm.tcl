@@ -8,14 +8,8 @@ wave::main cm {
     if {[llength $positional] != 1} {
         error "usage: cm.tcl FILE --outp COL --outn COL --vcmt COL --window T T"
     }
-    foreach key {outp outn vcmt window} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
-    lassign [dict get $options window] start stop
-    set start [wave::number $start --window]
-    set stop [wave::number $stop --window]
+    wave::require $options {outp outn vcmt window}
+    lassign [wave::window_option $options] start stop
 
     set data [wave::read [lindex $positional 0]]
     set time [wave::column $data time]

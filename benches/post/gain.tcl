@@ -10,11 +10,7 @@ wave::main gain {
     if {[llength $positional] != 1} {
         error "usage: gain.tcl FILE --pos COL --neg COL --in COL --start T --stop T \[--frequency F\]"
     }
-    foreach key {pos neg in} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
+    wave::require $options {pos neg in}
     foreach key {frequency start stop} {
         set $key [wave::number_option $options $key]
     }

@@ -11,11 +11,7 @@ wave::main supply {
         error "usage: supply.tcl FILE --state active|down --window T T --vdda COL --idda COL\
                 --vddd COL --iddd COL \[--ready COL --release T\]"
     }
-    foreach key {state window vdda idda vddd iddd} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
+    wave::require $options {state window vdda idda vddd iddd}
     set state [dict get $options state]
     if {$state ni {active down}} {
         error "state \"$state\" is not active or down"
@@ -26,9 +22,7 @@ wave::main supply {
     if {$state eq "down" && [dict get $options ready] ne ""} {
         error "READY is not timed in power-down"
     }
-    lassign [dict get $options window] start stop
-    set start [wave::number $start --window]
-    set stop [wave::number $stop --window]
+    lassign [wave::window_option $options] start stop
 
     set data [wave::read [lindex $positional 0]]
     set time [wave::column $data time]

@@ -26,14 +26,8 @@ wave::main toggles {
     if {[llength $positional] != 1} {
         error "usage: toggles.tcl FILE --window T T --vddd COL --clock COL --outputs 'COL ...'"
     }
-    foreach key {window vddd clock outputs} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
-    lassign [dict get $options window] start stop
-    set start [wave::number $start --window]
-    set stop [wave::number $stop --window]
+    wave::require $options {window vddd clock outputs}
+    lassign [wave::window_option $options] start stop
 
     set data [wave::read [lindex $positional 0]]
     set time [wave::column $data time]

@@ -11,11 +11,7 @@ wave::main wake {
         error "usage: wake.tcl FILE --release T \[--stop T\] --icsn COL --icsp COL --outp COL --outn COL\
                 --ready COL --vddd V \[--tag NAME\] \[--vcmt COL --window T1 T2\]"
     }
-    foreach key {icsn icsp outp outn ready} {
-        if {[dict get $options $key] eq ""} {
-            error "option --$key is required"
-        }
-    }
+    wave::require $options {icsn icsp outp outn ready}
     set release [wave::number_option $options release]
     set vddd [wave::number_option $options vddd]
     if {$vddd <= 0} {

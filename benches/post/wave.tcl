@@ -26,12 +26,8 @@ proc wave::number {text where} {
     return $value
 }
 
-# The scale is the first column, time for transient records and frequency for AC and noise ones
-proc wave::read {name {scale time}} {
-    set units {time s frequency Hz}
-    if {![dict exists $units $scale]} {
-        error "scale \"$scale\" is not time or frequency"
-    }
+# The resolved path of a record and its lines
+proc wave::lines {name} {
     set path [resolve $name]
     if {![file isfile $path]} {
         error "no such file: $path"
@@ -39,6 +35,16 @@ proc wave::read {name {scale time}} {
     set channel [open $path r]
     set lines [split [::read $channel] \n]
     close $channel
+    return [list $path $lines]
+}
+
+# The scale is the first column, time for transient records and frequency for AC and noise ones
+proc wave::read {name {scale time}} {
+    set units {time s frequency Hz}
+    if {![dict exists $units $scale]} {
+        error "scale \"$scale\" is not time or frequency"
+    }
+    lassign [lines $name] path lines
 
     set header {}
     set rows 0
@@ -395,13 +401,7 @@ proc wave::extremes {time values t0 t1} {
 
 # A record that ngspice's print wrote, one "name = value" a line (the deck sets numdgt)
 proc wave::point {name} {
-    set path [resolve $name]
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    lassign [lines $name] path lines
 
     set values {}
     set line_number 0
@@ -500,6 +500,20 @@ proc wave::options {arguments spec {widths {}}} {
     set result [dict merge $spec $given]
     dict set result {} $positional
     return $result
+}
+
+proc wave::require {options keys} {
+    foreach key $keys {
+        if {[dict get $options $key] eq ""} {
+            error "option --$key is required"
+        }
+    }
+}
+
+# --window T1 T2 as two numbers
+proc wave::window_option {options} {
+    lassign [dict get $options window] start stop
+    return [list [number $start --window] [number $stop --window]]
 }
 
 proc wave::number_option {options key} {
