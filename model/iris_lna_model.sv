@@ -147,11 +147,16 @@ module iris_lna_model (
         return points - 2;
     endfunction
 
+    // where a frequency lies between point k and the next, from 0 to 1
+    function automatic real share_in(real frequency, int k);
+        return (frequency - table_hz[k]) / (table_hz[k+1] - table_hz[k]);
+    endfunction
+
     task automatic gain_at(input real frequency, output real out_re, output real out_im);
         int k;
         real share, magnitude, phase, step;
         k = segment(frequency);
-        share = (frequency - table_hz[k]) / (table_hz[k+1] - table_hz[k]);
+        share = share_in(frequency, k);
         magnitude = (1 - share) * $hypot(gain_re[k], gain_im[k])
                     + share * $hypot(gain_re[k+1], gain_im[k+1]);
         step = $atan2(gain_im[k+1], gain_re[k+1]) - $atan2(gain_im[k], gain_re[k]);
@@ -170,7 +175,7 @@ module iris_lna_model (
         int k;
         real share;
         k = segment(frequency);
-        share = (frequency - table_hz[k]) / (table_hz[k+1] - table_hz[k]);
+        share = share_in(frequency, k);
         return (1 - share) * $hypot(match_re[k], match_im[k]) + share * $hypot(match_re[k+1], match_im[k+1]);
     endfunction
 
@@ -178,7 +183,7 @@ module iris_lna_model (
         int k;
         real share;
         k = segment(frequency);
-        share = (frequency - table_hz[k]) / (table_hz[k+1] - table_hz[k]);
+        share = share_in(frequency, k);
         return (1 - share) * noise_v2hz[k] + share * noise_v2hz[k+1];
     endfunction
 

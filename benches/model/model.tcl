@@ -33,40 +33,20 @@ wave::main model {
     cd $env(SIGNOFF_DIR)
 
     # Gain, match and supply
-    run_block params::ngspice ac "
-VSRC src 0 dc 0 ac 1
-.include $fixture/rf_env.spice
-.include $fixture/analog_static.spice
-.control
-set num_threads=1
-op
+    run_block params::static_run ac "VSRC src 0 dc 0 ac 1" "op
 print i(vdda) > supply.txt
 ac lin 17 0.4e9 2.0e9
 let outp = v(outp)
 let outn = v(outn)
 let rfin = v(rfin)
-let src = v(src)
-set wr_singlescale
-set wr_vecnames
-wrdata ac.dat real(outp) imag(outp) real(outn) imag(outn) real(rfin) imag(rfin) real(src) imag(src)
-.endc"
+let src = v(src)" {real(outp) imag(outp) real(outn) imag(outn) real(rfin) imag(rfin) real(src) imag(src)}
     set points [params::ac_points [wave::read ac.dat frequency]]
     set active [expr {-1000.0 * [wave::value [wave::point supply.txt] i(vdda)]}]
 
     # Noise at the same points
-    run_block params::ngspice noise "
-VSRC src 0 dc 0 ac 1
-.include $fixture/rf_env.spice
-.include $fixture/analog_static.spice
-.control
-set num_threads=1
-noise v(outp,outn) vsrc lin 17 0.4e9 2.0e9 1
+    run_block params::static_run noise "VSRC src 0 dc 0 ac 1" "noise v(outp,outn) vsrc lin 17 0.4e9 2.0e9 1
 setplot noise1
-let n_source = onoise_r.xfix.rsrc
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat onoise_spectrum inoise_spectrum n_source
-.endc"
+let n_source = onoise_r.xfix.rsrc" {onoise_spectrum inoise_spectrum n_source}
     set data [wave::read noise.dat frequency]
     set noise {}
     foreach frequency [wave::column $data frequency] onoise [wave::column $data onoise_spectrum] \

@@ -270,23 +270,29 @@ proc params::model {binary args} {
     return $output
 }
 
-# Two tones of dbm each at f1 and f2, read after the bias drift as in the iip3 bench
-proc params::two_tone {dir header netlist name f1 f2 dbm} {
-    set emf [format %.6g [emf_amplitude $dbm 50]]
+# A block run of lna_analog with static controls in the RF fixture: the source lines, the analysis
+# and the vectors that it writes to NAME.dat
+proc params::static_run {dir header netlist name sources analysis vectors} {
     set fixture [file join $::root benches env]
     ngspice $dir $header $netlist $name "
-VTONE1 tone 0 dc 0 sin(0 $emf $f1)
-VTONE2 src tone dc 0 sin(0 $emf $f2)
+$sources
 .include $fixture/rf_env.spice
 .include $fixture/analog_static.spice
 .control
 set num_threads=1
-save outp outn
-tran 5p 400n 355n 5p
+$analysis
 set wr_singlescale
 set wr_vecnames
-wrdata $name.dat v(outp) v(outn)
+wrdata $name.dat $vectors
 .endc"
+}
+
+# Two tones of dbm each at f1 and f2, read after the bias drift as in the iip3 bench
+proc params::two_tone {dir header netlist name f1 f2 dbm} {
+    set emf [format %.6g [emf_amplitude $dbm 50]]
+    static_run $dir $header $netlist $name "VTONE1 tone 0 dc 0 sin(0 $emf $f1)
+VTONE2 src tone dc 0 sin(0 $emf $f2)" "save outp outn
+tran 5p 400n 355n 5p" {v(outp) v(outn)}
     return [post [file join $::root benches post iip3.tcl] [file join $dir $name.dat] --pos v(outp) \
             --neg v(outn) --f1 $f1 --f2 $f2 --start 360e-9 --stop 400e-9 --pin-dbm $dbm --window hann]
 }
@@ -294,19 +300,8 @@ wrdata $name.dat v(outp) v(outn)
 # One tone of dbm at a frequency, and its gain from the pin
 proc params::tone {dir header netlist name frequency dbm} {
     set emf [format %.6g [emf_amplitude $dbm 50]]
-    set fixture [file join $::root benches env]
-    ngspice $dir $header $netlist $name "
-VSRC src 0 dc 0 sin(0 $emf $frequency)
-.include $fixture/rf_env.spice
-.include $fixture/analog_static.spice
-.control
-set num_threads=1
-save rfin outp outn
-tran 5p 340n 295n 5p
-set wr_singlescale
-set wr_vecnames
-wrdata $name.dat v(rfin) v(outp) v(outn)
-.endc"
+    static_run $dir $header $netlist $name "VSRC src 0 dc 0 sin(0 $emf $frequency)" "save rfin outp outn
+tran 5p 340n 295n 5p" {v(rfin) v(outp) v(outn)}
     return [post [file join $::root benches post gain.tcl] [file join $dir $name.dat] --pos v(outp) \
             --neg v(outn) --in v(rfin) --frequency $frequency --start 300e-9 --stop 340e-9]
 }

@@ -172,16 +172,12 @@ wave::main sweep {
         write_csv [file join $out check.csv] {figure at transistor model} $check_rows
     }
 
+    set lines [concat [lmap row $summary {join $row ": "}] \
+            [lmap row $check_rows {format "tt check: %s at %s, transistors %.2f, model %.2f" {*}$row}]]
     set channel [open [file join $out summary.txt] w]
-    foreach row $summary {
-        puts $channel "[lindex $row 0]: [lindex $row 1]"
-        puts "[lindex $row 0]: [lindex $row 1]"
-    }
-    foreach row $check_rows {
-        puts $channel [format "tt check: %s at %s, transistors %.2f, model %.2f" {*}$row]
-        puts [format "tt check: %s at %s, transistors %.2f, model %.2f" {*}$row]
-    }
+    puts $channel [join $lines \n]
     close $channel
+    puts [join $lines \n]
     if {$failed ne ""} {
         error "the model bench failed at $failed"
     }
