@@ -527,3 +527,24 @@ Figures echoed twice
    that echoed each corner's figures gave signoff two values of each. The
    model, sequencer and timing scripts now print every line of a child's
    output behind a bar or a corner name.
+
+No reset edge at time zero in the model's testbench
+   The first model testbench started with PD high from time zero. The
+   sequencer's asynchronous reset waits for a rising edge, which an
+   initial value does not give, so every flop stayed unknown and the
+   schedule run never ended. The testbench now raises PD just after time
+   zero.
+
+Sweep runs writing outside their folder
+   The sweep's transistor runs at tt started ngspice in the project's
+   root, so their records landed there and the post scripts, run in the
+   model bench's folder, found none. The block-run procedure now starts
+   ngspice in the run's own folder, and the sweep fails if any of its six
+   transistor runs gives no figure.
+
+Complex vectors and printed digits in records
+   wrdata writes a complex vector as two columns under one name, which the
+   record reader rejects, so the decks write real() and imag() columns.
+   wrdata and print keep about nine digits, too few for the nanovolt
+   differences between 1.2 V nodes in the op and startup figures, so
+   those decks set numdgt to 12.
