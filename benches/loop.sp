@@ -19,7 +19,7 @@ XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 * and the capacitor injects the test signal.
 xbias vdda 0 iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb tie tieb th thb lna_bias
 xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg lna_cmfb
-xcore vdda 0 rfin outp outn vbcg vbn vbp tie tieb th thb vdda 0 lna_core
+xcore vdda 0 rfin outp outn vbcg vbn vbp tie tieb th thb vdda 0 vdda lna_core
 LBRK s sg 1k
 CINJ sg inj 1
 VINJ inj 0 dc 0 ac 1

@@ -18,7 +18,7 @@ XBTIE 0 0 0 vddd vddd tie_in sky130_fd_sc_hd__buf_2
 XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 BIREF vdda iref i=50u*(1 - v(pd_src)/vddd)
 RIREF vdda iref 1meg
-XDUT vdda 0 rfin outp outn iref pd_in pd_in pd_in fc_in tie_in trim_in vdda 0 lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in pd_in pd_in fc_in tie_in trim_in vdda 0 vdda lna_analog
 
 .control
 set num_threads=1

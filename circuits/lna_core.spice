@@ -1,19 +1,28 @@
 * lna_core: CG/CS noise-cancelling balun core
 
-* The CS pair has its own source pins, VDDCS and VSSCS, which lna_analog ties
-* to the rails. The wake bench feeds them through ammeters, because the
-* extracted core has no device names to probe.
-.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP TIE TIEB TH THB VDDCS VSSCS
+* The CS pair has its own source pins, VDDCS and VSSCS, and R_CG its own top
+* pin, VDDCG, which lna_analog ties to the rails. Benches feed them through
+* ammeters, because the extracted core has no device names to probe.
+.subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP TIE TIEB TH THB VDDCS VSSCS VDDCG
 
 * common-gate stage
 * 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
 XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10
 + ad={0.29*(75/2+3.75)} as={0.29*(75/2+3.75)} pd={6*0.58+15} ps={6*0.58+15}
-* 450 ohm, near 0.6 V drop: OUTN sits at the same level, so M_CSP keeps
-* 0.45 V of |VDS| at ss, and the gain and noise favour a large R_CG
-XRCG VDDA OUTP VSS sky130_fd_pr__res_high_po_5p73 l=6.3
-* 270 ohm keeps RFIN near 0.4 V, so VBCG clears VDDA by 0.25 V at ss_cold
-XRSRC RFIN VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+* Every resistor whose ratio sets the bias or the balance is built from one
+* unit, res_high_po_5p73 at l = 0.9 (124 ohm at tt), because the kit adds
+* about 73 ohm of contact with no temperature coefficient to each segment.
+* R_CG, 3.5 units (434 ohm), near 0.65 V drop: OUTN sits at the same level,
+* so M_CSP keeps 0.5 V of |VDS| at ss, and gain and noise favour a large R_CG
+XRCG1 VDDCG NCG1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRCG2 NCG1 NCG2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRCG3 NCG2 NCG3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRCG4 NCG3 OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRCG5 NCG3 OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+* R_SRC, 2 units (248 ohm), keeps RFIN near 0.37 V, so VBCG clears VDDA
+* by 0.25 V at ss_cold
+XRSRC1 RFIN NSRC VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRSRC2 NSRC VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * OUTN trim, 250 fF: OUTP lags OUTN by 6 degrees at 1 GHz, and this pole
 * on the low-impedance OUTN gives the CS path the same lag
 XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -38,8 +47,8 @@ XRBN VBN GN VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRBP VBP GP VSS sky130_fd_pr__res_high_po_1p41 l=12
 
 * CS load, returned through C_CS
-* 130 ohm sets A_CS equal to the CG gain with the devices' output
-* resistance, for balance and cancellation
+* one unit, 124 ohm, sets A_CS equal to the CG gain with the devices'
+* output resistance, for balance and cancellation
 XRCS OUTN NCS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * 20 pF, 20 ohm at 0.4 GHz
 XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -66,9 +75,12 @@ XSBPP VBP THB GP VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
 * and OUTN is near its own level when it opens. A transmission gate, so
 * that it conducts at VDDA in power-down and also below 1 V while the bias
 * comes up, where a PMOS alone is off at ss, -40 C.
-XSOUTP OUTP TIEB OUTN VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSOUTN OUTP TIE OUTN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15
+* Low-Vt devices: near 1 V at ss, -40 C a standard-Vt pair is off, since
+* Vtn + |Vtp| with body effect exceeds the 1.62 V supply. The PMOS is at
+* the kit's 0.35 um minimum length for low Vt, so twice the width.
+XSOUTP OUTP TIEB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSOUTN OUTP TIE OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends lna_core

@@ -85,7 +85,7 @@ $sources
 VREADY ready 0 pwl(0 0 [format %.4fn $ready] 0 [format %.4fn [expr {$ready + 0.05}]] {vddd})
 IREF vdda iref pwl(0 0 [format %.4fn $release] 0 [format %.4fn [expr {$release + 0.05}]] 50u)
 RIREF vdda iref 1meg
-XDUT vdda 0 rfin outp outn iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vddcs vsscs lna_analog
+XDUT vdda 0 rfin outp outn iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vddcs vsscs vdda lna_analog
 VICSP vdda vddcs 0
 VICSN vsscs 0 0
 .ic v(xdut.xcore.ncs)=0
