@@ -12,6 +12,6 @@ op
 set numdgt=12
 print v(outp) v(outn) > balance.txt
 ac lin 1 1e9 1e9
-print real(v(outp)) imag(v(outp)) real(v(outn)) imag(v(outn)) >> balance.txt
+print real(v(outp)) imag(v(outp)) real(v(outn)) imag(v(outn)) real(v(rfin)) imag(v(rfin)) >> balance.txt
 .endc
 .end

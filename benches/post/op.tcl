@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::main op {
-    set names {vdda supply vbcg ics outp outn vcmt vcsr vdsat source}
+    set names {vdda supply vbcg ics icg outp outn vcmt vcsr vdsat tail-vds tail-vdsat source}
     set spec {pin-dbm "" tones "" rs ""}
     foreach name $names {
         dict set spec $name ""
@@ -11,8 +11,8 @@ wave::main op {
     set options [wave::options $argv $spec]
     set positional [dict get $options {}]
     if {[llength $positional] != 1} {
-        error "usage: op.tcl FILE --vdda V --supply I --vbcg V --ics I --outp V --outn V --vcmt V\
-                --vcsr V --vdsat NAME --source V --pin-dbm P --tones N --rs R"
+        error "usage: op.tcl FILE --vdda V --supply I --vbcg V --ics I --icg I --outp V --outn V --vcmt V\
+                --vcsr V --vdsat NAME --tail-vds NAME --tail-vdsat NAME --source V --pin-dbm P --tones N --rs R"
     }
     foreach name $names {
         if {[dict get $options $name] eq ""} {
@@ -27,8 +27,11 @@ wave::main op {
     }
 
     set record [wave::point [lindex $positional 0]]
-    foreach name {vdda supply vbcg ics outp outn vcmt vcsr vdsat} {
-        set $name [wave::value $record [dict get $options $name]]
+    foreach name {vdda supply vbcg ics icg outp outn vcmt vcsr vdsat tail-vds tail-vdsat} {
+        set [string map {- _} $name] [wave::value $record [dict get $options $name]]
+    }
+    if {$icg <= 0} {
+        error "I_CG is $icg A: the ammeter reads no current into R_CG"
     }
     if {$supply >= 0} {
         error "VDDA delivers no current ($supply A): the supply's current has the wrong sign"
@@ -52,12 +55,16 @@ wave::main op {
     wave::figures [list \
         vbcg_headroom_v [expr {$vdda - $vbcg}] \
         ics_ma [expr {1e3 * $ics}] \
+        icg_ma [expr {1e3 * $icg}] \
+        cs_cg_ratio [expr {$ics / $icg}] \
         csp_vds $csp_vds \
         csp_vdsat $csp_vdsat \
         vcm_v [expr {0.5 * ($outp + $outn)}] \
         outn_offset_mv [expr {1e3 * ($outn - $outp)}] \
         cm_error_mv [expr {1e3 * max($outp_error, $outn_error)}] \
         supply_ma [expr {-1e3 * $supply}] \
+        power_mw [expr {-1e3 * $supply * $vdda}] \
+        tail_margin_v [expr {abs($tail_vds) - abs($tail_vdsat)}] \
         replica_offset_mv [expr {1e3 * ($vcsr - $outn)}] \
         swing_v $swing \
         csp_vds_margin_v [expr {$csp_vds - $csp_vdsat - $swing}]]
