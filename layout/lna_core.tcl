@@ -3,18 +3,19 @@
 # Sizes
 set cg_finger 7.5
 set cg_fingers 10
+set cs_length 0.15
 set csn_finger 12.5
 set csn_fingers 20
 set csp_finger 15
 set csp_fingers 30
-set out_switch_width 20
+set out_finger 10
+set outn_fingers 2
+set outp_fingers 4
+set outp_length 0.35
 set bn_switch_width 4
 set bp_switch_width 5
 set unit_width 5.73
-set r_cg_length 6.3
-set r_src_length 3.5
-set r_cs_length 0.9
-set dummy_length 3.5
+set unit_length 0.9
 set r_bn_length 20
 set r_bp_length 12
 set c_trim_side 11
@@ -23,18 +24,28 @@ set c_cn_unit 17.5
 set c_cp_unit 22.5
 set c_cs_unit 25
 
-# Floorplan
-set device_row 20
-set pitch 0.48
-set track_base 36
-set track_pitch 1.4
-set cap_base 66
-set width 290
-set vdda_low 57
-set vss_top 176
-set height 179
+# Floorplan, bottom to top: C_CN and C_CP with their top plates up, the
+# input bus, a VSS rail, the CS row (the CS pair and C_TRIM), a VSS rail,
+# the array row (the resistor array, M_CG and S_OUT), the output bus, VDDA,
+# C_CS and C_BG. The CS pair sits under R_CS, so that R_CS meets the CS
+# drains directly, and the array's RF ends meet M_CG. The gain-step room
+# and the gate bias switches take the full height at the right.
+set cap_top 49.5
+set input_top 67.0
+set rail_low 67.6
+set cs_row 80.5
+set array_rail 89.7
+set array_row 99.0
+set output_low 108.4
+set vdda_low 119
+set vdda_high 121.5
+set cs_low 125.5
+set array_left 8
+set room_width 60
 
-set tracks {RFIN OUTP OUTN GN GP VBCG NCS VBN VBP TIE TIEB TH THB VDDCS VSSCS}
+set upper {VSS1 OUTP VSS2 OUTN VSS3 NCS VBCG}
+set lower {RFIN GN GP TIE TIEB TH THB VBN VBP VDDA}
+set track_width {RFIN 1.6 NCS 1.6}
 
 load lna_core
 units microns
@@ -55,43 +66,79 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc line {layer x y0 y1 {half 0.3}} {
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
 }
 
-# A via stack between two metals, centred on x y
-proc stack {x y low high} {
+# Metals over a rectangle, with the vias between them 0.2 um inside it
+proc vias {x0 y0 x1 y1 low high} {
     set metals {m1 m2 m3 m4}
-    set vias {via1 via2 via3}
+    set cuts {via1 via2 via3}
     for {set i [expr {$low - 1}]} {$i < $high} {incr i} {
-        rect [lindex $metals $i] [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rect [lindex $metals $i] $x0 $y0 $x1 $y1
     }
     for {set i [expr {$low - 1}]} {$i < $high - 1} {incr i} {
-        rect [lindex $vias $i] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect [lindex $cuts $i] [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     }
 }
 
-proc track {net} {
-    expr {$::track_base + [lsearch $::tracks $net] * $::track_pitch + 0.4}
+proc stack {x y low high} {
+    vias [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] $low $high
 }
 
-# A device terminal raised on metal3 to its track, or to the VDDA strap
-proc drop {net x y0} {
-    if {$net eq "VDDA"} {
-        set y1 [expr {$::vdda_low + 1.5}]
+# Finger pitch that the kit's generator draws for a gate length
+proc pitch {length} {
+    expr {max($length, 0.19) + 0.29}
+}
+
+# Track centres: the output bus upward from output_low, the input bus down from input_top
+set y $output_low
+foreach name $upper {
+    set width [expr {[dict exists $track_width $name] ? [dict get $track_width $name] : 0.8}]
+    set track_y($name) [expr {$y + $width / 2.0}]
+    set track_half($name) [expr {$width / 2.0}]
+    set y [expr {$y + $width + 0.6}]
+}
+set y $input_top
+foreach name $lower {
+    set width [expr {[dict exists $track_width $name] ? [dict get $track_width $name] : 0.8}]
+    set track_y($name) [expr {$y - $width / 2.0}]
+    set track_half($name) [expr {$width / 2.0}]
+    set y [expr {$y - $width - 0.6}]
+}
+
+# A terminal taken on metal3 to its track, with via2 cuts across the crossing
+proc drop {track x y0 {half 0.3}} {
+    set y1 $::track_y($track)
+    set track_half $::track_half($track)
+    lappend ::span($track) $x
+    if {$y1 > $y0} {
+        line m3 $x $y0 [expr {$y1 + $track_half}] $half
     } else {
-        set y1 [track $net]
+        line m3 $x [expr {$y1 - $track_half}] $y0 $half
     }
-    if {$net ne "VDDA"} {
-        lappend ::span($net) $x
-    }
-    line m3 $x $y0 $y1
-    rect via2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+    set cut [expr {max($half - 0.2, 0.2)}]
+    rect via2 [expr {$x - $cut}] [expr {$y1 - $track_half + 0.2}] [expr {$x + $cut}] [expr {$y1 + $track_half - 0.2}]
 }
 
-# A strap on metal2 taken up through a via2 at y0, its lower edge, and raised to its track
-proc tap {net x y0} {
+# A strap on metal2 taken up through a via2 at y0, its lower edge, and on to its track
+proc tap {track x y0} {
     rect via2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y0 + 0.4}]
-    drop $net $x $y0
+    drop $track $x $y0
+}
+
+# A VSS line on metal3 from y0 up through the two lower VSS tracks
+proc shield {x y0} {
+    line m3 $x $y0 [expr {$::track_y(VSS2) + 0.4}]
+    foreach track {VSS1 VSS2} {
+        lappend ::span($track) $x
+        rect via2 [expr {$x - 0.2}] [expr {$::track_y($track) - 0.2}] [expr {$x + 0.2}] [expr {$::track_y($track) + 0.2}]
+    }
+}
+
+# A terminal taken on metal3 up to the VDDA strap
+proc vdda {x y0} {
+    line m3 $x $y0 $::vdda_high
+    rect via2 [expr {$x - 0.2}] [expr {$::vdda_low + 0.4}] [expr {$x + 0.2}] [expr {$::vdda_high - 0.4}]
 }
 
 proc ring {x y gw gh kind sides} {
@@ -107,17 +154,18 @@ proc ring {x y gw gh kind sides} {
     units microns
 }
 
-# Source on even strips, drain on odd ones, each on its own metal2 strap
-proc straps {x y finger fingers source_net drain_net} {
+# Source on even strips, drain on odd ones, each on its own metal2 strap.
+# The source strap may reach out to the left and the drain strap to the right.
+proc straps {x y finger fingers pitch {source_reach 0} {drain_reach 0}} {
     set half [expr {$finger / 2.0}]
-    set left [expr {$x - $fingers * $::pitch / 2.0}]
-    set right [expr {$x + $fingers * $::pitch / 2.0}]
+    set left [expr {$x - $fingers * $pitch / 2.0}]
+    set right [expr {$x + $fingers * $pitch / 2.0}]
     set low [expr {$y - $half + 0.1}]
     set high [expr {$y + $half - 0.1}]
-    rect m2 [expr {$left - 0.3}] $low [expr {$right + 0.3}] [expr {$y - 0.4}]
-    rect m2 [expr {$left - 0.3}] [expr {$y + 0.4}] [expr {$right + 0.3}] $high
+    rect m2 [expr {$left - 0.3 - $source_reach}] $low [expr {$right + 0.3}] [expr {$y - 0.4}]
+    rect m2 [expr {$left - 0.3}] [expr {$y + 0.4}] [expr {$right + 0.3 + $drain_reach}] $high
     for {set k 0} {$k <= $fingers} {incr k} {
-        set strip [expr {$left + $k * $::pitch}]
+        set strip [expr {$left + $k * $pitch}]
         if {$k % 2 == 0} {
             rect via1 [expr {$strip - 0.13}] [expr {$low + 0.1}] [expr {$strip + 0.13}] [expr {$y - 0.5}]
         } else {
@@ -126,51 +174,62 @@ proc straps {x y finger fingers source_net drain_net} {
     }
 }
 
-# Gate bars over the alternating poly contacts, widened outward for a via stack
-proc gates {x y finger fingers contact gate_x} {
+# Gate bars over the poly contacts, widened outward for a via stack. Below
+# 0.26 um (a pitch under 0.55 um) the kit alternates the contacts between
+# the two ends of the fingers; above it each finger has both. Ends 1 puts a
+# stack on the top bar only.
+proc gates {x y finger fingers pitch contact gate_x {ends 2}} {
     set half [expr {$finger / 2.0}]
-    set left [expr {$x - $fingers * $::pitch / 2.0}]
+    set left [expr {$x - $fingers * $pitch / 2.0}]
     set near [expr {$half + $contact}]
     set far [expr {$half + $contact + 0.9}]
-    set bottom_first [expr {$left + 0.24 - 0.145}]
-    set bottom_last [expr {$left + (($fingers - 1) / 2 * 2 + 0.5) * $::pitch + 0.145}]
-    set top_first [expr {$left + 1.5 * $::pitch - 0.145}]
-    set top_last [expr {$left + (($fingers - 2) / 2 * 2 + 1.5) * $::pitch + 0.145}]
-    if {$fingers == 1} {
-        set top_first $bottom_first
-        set top_last $bottom_last
+    set first [expr {$left + 0.5 * $pitch - 0.155}]
+    set last [expr {$left + ($fingers - 0.5) * $pitch + 0.155}]
+    if {$pitch >= 0.55 || $fingers == 1} {
+        set spans [list -1 $first $last 1 $first $last]
+    } else {
+        set bottom_last [expr {$left + (($fingers - 1) / 2 * 2 + 0.5) * $pitch + 0.155}]
+        set top_first [expr {$left + 1.5 * $pitch - 0.155}]
+        set top_last [expr {$left + (($fingers - 2) / 2 * 2 + 1.5) * $pitch + 0.155}]
+        set spans [list -1 $first $bottom_last 1 $top_first $top_last]
     }
-    rect m1 $bottom_first [expr {$y - $near - 0.23}] $bottom_last [expr {$y - $near}]
-    rect m1 $top_first [expr {$y + $near}] $top_last [expr {$y + $near + 0.23}]
-    foreach side {-1 1} {
-        set mid [expr {$y + $side * ($near + 0.45)}]
-        rect m1 [expr {$gate_x - 0.4}] [expr {$y + $side * $near}] [expr {$gate_x + 0.4}] [expr {$y + $side * $far}]
-        stack $gate_x $mid 1 3
+    foreach {side from to} $spans {
+        set edge [expr {$y + $side * $near}]
+        rect m1 $from [expr {min($edge, $edge + $side * 0.23)}] $to [expr {max($edge, $edge + $side * 0.23)}]
+        if {$ends == 2 || $side > 0} {
+            rect m1 [expr {$gate_x - 0.4}] [expr {min($edge, $y + $side * $far)}] [expr {$gate_x + 0.4}] [expr {max($edge, $y + $side * $far)}]
+            stack $gate_x [expr {$y + $side * ($near + 0.45)}] 1 3
+        }
     }
 }
 
 # Dummy fingers beside a fingered device, every terminal on its outer strip
-proc dummies {name device x y finger fingers contact} {
+proc dummies {name device x y finger fingers length contact} {
+    set pitch [pitch $length]
     set half [expr {$finger / 2.0}]
-    set offset [expr {($fingers / 2.0 + 1) * $::pitch}]
+    set offset [expr {($fingers / 2.0 + 1) * $pitch}]
     foreach side {-1 1} {
         set dx [expr {$x + $side * $offset}]
-        put $name$side $device $dx $y w $finger l 0.15 nf 2 guard 0
-        rect m1 [expr {$dx - $::pitch - 0.115}] [expr {$y - $half}] [expr {$dx + $::pitch + 0.115}] [expr {$y + $half}]
-        set bottom_pad [expr {$dx - 0.24}]
-        set top_pad [expr {$dx + 0.24}]
-        rect m1 [expr {$bottom_pad - 0.145}] [expr {$y - $half - $contact - 0.23}] [expr {$bottom_pad + 0.145}] [expr {$y - $half}]
-        rect m1 [expr {$top_pad - 0.145}] [expr {$y + $half}] [expr {$top_pad + 0.145}] [expr {$y + $half + $contact + 0.23}]
+        put $name$side $device $dx $y w $finger l $length nf 2 guard 0
+        rect m1 [expr {$dx - $pitch - 0.115}] [expr {$y - $half}] [expr {$dx + $pitch + 0.115}] [expr {$y + $half}]
+        set bottom [list [expr {$dx - $pitch / 2.0 - 0.155}] [expr {$dx - $pitch / 2.0 + 0.155}]]
+        set top [list [expr {$dx + $pitch / 2.0 - 0.155}] [expr {$dx + $pitch / 2.0 + 0.155}]]
+        if {$pitch >= 0.55} {
+            set bottom [list [lindex $bottom 0] [lindex $top 1]]
+            set top $bottom
+        }
+        rect m1 [lindex $bottom 0] [expr {$y - $half - $contact - 0.23}] [lindex $bottom 1] [expr {$y - $half}]
+        rect m1 [lindex $top 0] [expr {$y + $half}] [lindex $top 1] [expr {$y + $half + $contact + 0.23}]
     }
 }
 
-# A CS device with its dummies, straps and gate bars; returns the half width of the group
-proc fingered {name device x y finger fingers contact gate_x source} {
-    put $name $device $x $y w $finger l 0.15 nf $fingers guard 0
-    dummies ${name}_dummy $device $x $y $finger $fingers $contact
-    straps $x $y $finger $fingers $source OUTN
-    gates $x $y $finger $fingers $contact $gate_x
-    expr {($fingers / 2.0 + 2) * $::pitch + 0.145}
+# A CS device with its dummies, straps and gate bars
+proc fingered {name device x y finger fingers length contact gate_x} {
+    set pitch [pitch $length]
+    put $name $device $x $y w $finger l $length nf $fingers guard 0
+    dummies ${name}_dummy $device $x $y $finger $fingers $length $contact
+    straps $x $y $finger $fingers $pitch
+    gates $x $y $finger $fingers $pitch $contact $gate_x
 }
 
 # Pads of a high-po resistor centred on x y: top and bottom metal1
@@ -178,98 +237,266 @@ proc pad_y {y length side} {
     expr {$y + $side * ($length / 2.0 + 1.0)}
 }
 
-# Rails
-rect m1 0 0 $width 3
-rect m2 0 0 $width 3
-rect via1 0.5 0.5 [expr {$width - 0.5}] 2.5
-rect m3 0 0 3 $height
-rect via2 0.5 0.5 2.5 2.5
-rect m3 0 $vss_top $width $height
-rect m2 0 $vdda_low $width [expr {$vdda_low + 3}]
-
-# Resistor row: dummy, R_SRC, R_CG, R_CS, dummy
-set y $device_row
-set r_pitch [expr {$unit_width + 1.0}]
-set names {res_dummy_left r_src r_cg r_cs res_dummy_right}
-set lengths [list $dummy_length $r_src_length $r_cg_length $r_cs_length $dummy_length]
-set ring_height [expr {$r_cg_length + 4.2 + 2.0}]
-set ring_bottom [expr {$y - $ring_height / 2.0}]
-foreach name $names length $lengths i {0 1 2 3 4} {
-    set x [expr {8 + $i * $r_pitch}]
-    put $name res_high_po_5p73 $x $y w $unit_width l $length guard 0
-    set rx($name) $x
+# MIM arrays: bottom plates merged on metal3, top plates bridged on metal4
+# on the side of the array that faces the track (-1 below, 1 above), then
+# taken to the track. Edge is the array's lower or upper edge; returns the
+# array's low, high and right edges.
+proc mim {name x edge unit columns rows track drop_x side {half 0.4} {bar_width 1.0}} {
+    set pitch [expr {$unit + 3.06}]
+    set array_width [expr {$columns * ($unit + 1.86) + ($columns - 1) * 1.2}]
+    set array_height [expr {$rows * ($unit + 1.0) + ($rows - 1) * 1.2}]
+    if {$side < 0} {
+        set low $edge
+    } else {
+        set low [expr {$edge - $array_height}]
+    }
+    set high [expr {$low + $array_height}]
+    put $name cap_mim_m3_1 [expr {$x + $array_width / 2.0}] [expr {$low + $array_height / 2.0}] w $unit l $unit nx $columns ny $rows
+    rect m3 $x $low [expr {$x + $array_width}] $high
+    if {$side < 0} {
+        set stub [list [expr {$low - 0.5 - $bar_width}] [expr {$low + 2.2}]]
+        set bar [list [expr {$low - 0.5 - $bar_width}] [expr {$low - 0.5}]]
+    } else {
+        set stub [list [expr {$high - 1.0}] [expr {$high + 1.0 + $bar_width}]]
+        set bar [list [expr {$high + 1.0}] [expr {$high + 1.0 + $bar_width}]]
+    }
+    for {set i 0} {$i < $columns} {incr i} {
+        set plate [expr {$x + 0.395 + $i * $pitch}]
+        rect m4 [expr {$plate + 1}] [lindex $stub 0] [expr {$plate + 3}] [lindex $stub 1]
+    }
+    set bar_right [expr {max($x + 0.395 + ($columns - 1) * $pitch + 3, $drop_x + $half)}]
+    rect m4 [expr {min($x + 1.395, $drop_x - $half)}] [lindex $bar 0] $bar_right [lindex $bar 1]
+    set y1 $::track_y($track)
+    set track_half $::track_half($track)
+    lappend ::span($track) $drop_x
+    line m4 $drop_x [expr {$y1 + $side * $track_half}] [lindex $bar [expr {$side < 0 ? 0 : 1}]] $half
+    line m3 $drop_x [expr {$y1 - $track_half}] [expr {$y1 + $track_half}] $half
+    set cut [expr {max($half - 0.2, 0.2)}]
+    foreach via {via3 via2} {
+        rect $via [expr {$drop_x - $cut}] [expr {$y1 - $track_half + 0.2}] [expr {$drop_x + $cut}] [expr {$y1 + $track_half - 0.2}]
+    }
+    list $low $high [expr {$x + $array_width}]
 }
-ring [expr {8 + 2 * $r_pitch}] $y [expr {4 * $r_pitch + $unit_width + 2.0}] $ring_height p {viagb 100}
-rect m1 20 1 23 [expr {$ring_bottom + 0.1}]
-foreach name {res_dummy_left res_dummy_right} {
-    set x $rx($name)
-    rect m1 [expr {$x - 2.845}] [expr {$ring_bottom - 0.1}] [expr {$x + 2.845}] [expr {[pad_y $y $dummy_length 1] + 1.0}]
-}
-set x $rx(r_src)
-rect m1 [expr {$x - 1}] [expr {$ring_bottom - 0.1}] [expr {$x + 1}] [pad_y $y $r_src_length -1]
-stack [expr {$x - 1.5}] [pad_y $y $r_src_length 1] 1 3
-drop RFIN [expr {$x - 1.5}] [pad_y $y $r_src_length 1]
-set x $rx(r_cg)
-stack [expr {$x - 1.5}] [pad_y $y $r_cg_length 1] 1 3
-drop VDDA [expr {$x - 1.5}] [pad_y $y $r_cg_length 1]
-stack [expr {$x + 1.5}] [pad_y $y $r_cg_length -1] 1 3
-drop OUTP [expr {$x + 1.5}] [pad_y $y $r_cg_length -1]
-set x $rx(r_cs)
-stack [expr {$x - 1.5}] [pad_y $y $r_cs_length 1] 1 3
-drop NCS [expr {$x - 1.5}] [pad_y $y $r_cs_length 1]
-stack [expr {$x + 1.5}] [pad_y $y $r_cs_length -1] 1 3
-drop OUTN [expr {$x + 1.5}] [pad_y $y $r_cs_length -1]
 
-# M_CG
-set x 50
-put m_cg nfet_01v8 $x $y w $cg_finger l 0.15 nf $cg_fingers guard 1 viagl 100
-set ring_x [expr {$x - $cg_fingers * $pitch / 2.0 - 0.57}]
-rect m1 [expr {$ring_x - 0.4}] 1 [expr {$ring_x + 0.1}] [expr {$y - 3}]
-straps $x $y $cg_finger $cg_fingers RFIN OUTP
-gates $x $y $cg_finger $cg_fingers 0.16 $x
-drop VBCG $x [expr {$y - $cg_finger / 2.0 - 0.61}]
-tap RFIN 48 [expr {$y - 2}]
-tap OUTP 52 [expr {$y + 1.6}]
-
-# M_CSN with dummy fingers
-set x 75
-set group [fingered m_csn nfet_01v8 $x $y $csn_finger $csn_fingers 0.16 79 VSSCS]
-ring $x $y [expr {2 * $group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
-rect m1 [expr {$x - $group - 1.2}] 1 [expr {$x - $group - 0.8}] $y
-foreach sx {73 75 77} {
-    tap VSSCS $sx [expr {$y - 2.4}]
+# Series links on metal2 bars outside the array's ring: 3 um metal1 stubs,
+# 48 via1 a stub and a 2.4 um bar, for R_CG's and R_SRC's 1.7 mA
+proc link {offset args} {
+    set bar [expr {$::array_row + $offset}]
+    set side [expr {$offset > 0 ? 1 : -1}]
+    set xs {}
+    foreach name $args {
+        set x $::ux($name)
+        lappend xs $x
+        set pad [pad_y $::array_row $::unit_length $side]
+        rect m1 [expr {$x - 1.5}] [expr {min($pad, $bar - 1.2)}] [expr {$x + 1.5}] [expr {max($pad, $bar + 1.2)}]
+        rect via1 [expr {$x - 1.3}] [expr {$bar - 1.0}] [expr {$x + 1.3}] [expr {$bar + 1.0}]
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 1.5}] [expr {$bar - 1.2}] [expr {[tcl::mathfunc::max {*}$xs] + 1.5}] [expr {$bar + 1.2}]
 }
-drop GN 79 [expr {$y - $csn_finger / 2.0 - 0.61}]
-tap OUTN 71 [expr {$y + 2}]
+
+set rail_high [expr {$rail_low + 3}]
+set array_rail_high [expr {$array_rail + 3}]
+
+# Resistor array: one row of unit segments in one guard ring, a dummy at
+# each end. R_CS sits near R_CG's centroid, R_SRC's units apart. Units
+# next to each other join on their metal1 pads, the others on bars.
+set y $array_row
+set unit_pitch [expr {$unit_width + 0.48}]
+set unit_half [expr {$unit_width / 2.0 - 0.02}]
+set array_half [expr {5 * $unit_pitch - 0.24 + 0.83}]
+set array_x [expr {$array_left + $array_half}]
+put r_array res_high_po_5p73 $array_x $y w $unit_width l $unit_length nx 10 guard 1 viagl 100 viagr 100
+foreach name {dummy_left r_cg1 r_cg2 r_src2 r_cs r_cg3 r_cg4 r_cg5 r_src1 dummy_right} i {0 1 2 3 4 5 6 7 8 9} {
+    set ux($name) [expr {$array_x + ($i - 4.5) * $unit_pitch}]
+}
+set top_pad [pad_y $y $unit_length 1]
+set bottom_pad [pad_y $y $unit_length -1]
+
+# Dummies and the ring to the VSS rail below
+foreach name {dummy_left dummy_right} side {-1 1} {
+    set x $ux($name)
+    set outer [expr {$x + $side * ($unit_half + 0.7)}]
+    rect m1 [expr {min($outer, $x - $unit_half)}] [expr {$array_rail_high - 0.1}] [expr {max($outer, $x + $unit_half)}] [expr {$y + 3.7}]
+}
+
+link 5.0 r_src2 r_src1
+link 7.8 r_cg2 r_cg3
+foreach {first last} {r_cg1 r_cg2 r_cg3 r_cg5} {
+    rect m1 [expr {$ux($first) - $unit_half}] [expr {$bottom_pad - 1.02}] [expr {$ux($last) + $unit_half}] [expr {$bottom_pad + 1.02}]
+}
+
+# R_SRC to VSS, 1.7 mA on the pad's full width of metal1
+set x $ux(r_src2)
+rect m1 [expr {$x - $unit_half}] [expr {$array_rail_high - 0.1}] [expr {$x + $unit_half}] $bottom_pad
+
+# VDDCG to R_CG, 1.7 mA: 60 via1 and 36 via2 on the pad, 4 um of metal3
+set x $ux(r_cg1)
+vias [expr {$x - 2.6}] [expr {$top_pad - 0.9}] [expr {$x + 2.6}] [expr {$top_pad + 0.9}] 1 3
+line m3 $x $top_pad $vdda_high 2.0
+set vddcg_x $x
+
+# R_CS: NCS up from the top pad, OUTN down from the bottom pad to the CS drains
+set x $ux(r_cs)
+vias [expr {$x - 2.6}] [expr {$top_pad - 0.9}] [expr {$x + 2.6}] [expr {$top_pad + 0.9}] 1 3
+drop NCS $x $top_pad 2.5
+vias [expr {$x - 2.6}] [expr {$bottom_pad - 0.9}] [expr {$x + 2.6}] [expr {$bottom_pad + 0.9}] 1 3
+line m3 $x $bottom_pad [expr {$cs_row + 3}] 2.5
+set bridge_x $x
+
+# M_CSN with dummy fingers, its drains under R_CS
+set pitch [pitch $cs_length]
+set csn_group [expr {($csn_fingers / 2.0 + 2) * $pitch + 0.145}]
+set csp_group [expr {($csp_fingers / 2.0 + 2) * $pitch + 0.145}]
+set csn_half [expr {$csn_fingers * $pitch / 2.0}]
+set csp_half [expr {$csp_fingers * $pitch / 2.0}]
+set cs_span [expr {$csn_group + 1.0 + 1.5 + $csp_group + 1.6}]
+set y $cs_row
+set x [expr {$bridge_x - ($cs_span + $csn_half - $csp_half) / 2.0}]
+set gate_x [expr {$x - $csn_half + 3.5 * $pitch}]
+fingered m_csn nfet_01v8 $x $y $csn_finger $csn_fingers $cs_length 0.16 $gate_x
+ring $x $y [expr {2 * $csn_group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
+rect m1 [expr {$x - $csn_group - 1.2}] [expr {$rail_high - 0.1}] [expr {$x - $csn_group - 0.8}] $y
+drop GN $gate_x [expr {$y + $csn_finger / 2.0 + 0.61}]
+set csn_gate $gate_x
+# VSSCS, 6.2 mA: 221 via2 over the source strap and 7 um of metal3
+set right [expr {$x + $csn_half + 0.2}]
+vias [expr {$gate_x + 0.9}] [expr {$y - $csn_finger / 2.0 + 0.2}] $right [expr {$y - 0.5}] 2 3
+rect m3 [expr {$gate_x + 0.9}] [expr {$rail_high + 0.5}] $right [expr {$y - 0.5}]
+box [expr {$gate_x + 0.9}]um [expr {$rail_high + 0.5}]um ${right}um [expr {$rail_high + 1.5}]um
+label VSSCS c metal3
+set csn_right [expr {$x + $csn_half + 0.3}]
+
+# OUTN to the output bus, along the M_CSN drain strap to the left edge
+set outn_x [expr {$array_left - 2.6}]
+rect m2 [expr {$outn_x - 1.0}] [expr {$y + 0.4}] [expr {$x - $csn_half}] [expr {$y + $csn_finger / 2.0 - 0.1}]
+vias [expr {$outn_x - 1.0}] [expr {$y + 0.6}] [expr {$outn_x + 1.0}] [expr {$y + 5.9}] 2 3
+drop OUTN $outn_x [expr {$y + 3}] 1.0
 
 # M_CSP with dummy fingers, in its own well
-set x 100
-set group [fingered m_csp pfet_01v8 $x $y $csp_finger $csp_fingers 0.205 105.5 VDDCS]
-set ring_x [expr {$x + $group + 1.0}]
-ring $x $y [expr {2 * $group + 2.0}] [expr {$csp_finger + 2.6}] n {viagr 100}
-rect nwell [expr {$x - $group - 1.6}] [expr {$y - $csp_finger / 2.0 - 1.9}] [expr {$x + $group + 1.6}] [expr {$y + $csp_finger / 2.0 + 1.9}]
-stack $ring_x [expr {$y + 4}] 1 3
-drop VDDA $ring_x [expr {$y + 4}]
-foreach sx {94 96 98} {
-    tap VDDCS $sx [expr {$y - 2.4}]
-}
-drop GP 105.5 [expr {$y - $csp_finger / 2.0 - 0.65}]
-tap OUTN 104 [expr {$y + 2}]
+set x [expr {$x + $cs_span}]
+set gate_x [expr {$x + $csp_half - 3.5 * $pitch}]
+fingered m_csp pfet_01v8 $x $y $csp_finger $csp_fingers $cs_length 0.205 $gate_x
+ring $x $y [expr {2 * $csp_group + 2.0}] [expr {$csp_finger + 2.6}] n {viagr 100}
+rect nwell [expr {$x - $csp_group - 1.6}] [expr {$y - $csp_finger / 2.0 - 1.9}] [expr {$x + $csp_group + 1.6}] [expr {$y + $csp_finger / 2.0 + 1.9}]
+drop GP $gate_x [expr {$y + $csp_finger / 2.0 + 0.655}]
+set csp_gate $gate_x
+set ring_x [expr {$x + $csp_group + 1.0}]
+stack $ring_x [expr {$y - 4}] 1 3
+drop VDDA $ring_x [expr {$y - 4}]
+# VDDCS, 6.2 mA: 464 via2 over the source strap and 3 um of metal3
+set left [expr {$x - $csp_half - 0.2}]
+vias $left [expr {$y - $csp_finger / 2.0 + 0.2}] [expr {$gate_x - 0.9}] [expr {$y - 0.5}] 2 3
+line m3 [expr {$left + 1.5}] [expr {$rail_high + 0.5}] [expr {$y - 1}] 1.5
+box ${left}um [expr {$rail_high + 0.5}]um [expr {$left + 3}]um [expr {$rail_high + 1.5}]um
+label VDDCS c metal3
 
-# Switches: S_BN, S_BPN, S_OUTN, S_OUTP, S_BPP
-foreach {name device x source drain gate size} {
-    s_bn nfet_01v8 118 VBN GN TH bn
-    s_bpn nfet_01v8 124 VBP GP TH bp
-    s_outn nfet_01v8 130 OUTP OUTN TIE out
-    s_outp pfet_01v8 138 OUTP OUTN TIEB out
-    s_bpp pfet_01v8 144 VBP GP THB bp
+# OUTN between the CS drains, 6.2 mA on 5.7 um of metal2 with no via, and
+# R_CS on it from above through 132 via2
+set csp_left [expr {$x - $csp_half - 0.3}]
+rect m2 $csn_right [expr {$y + 0.4}] $csp_left [expr {$y + $csn_finger / 2.0 - 0.1}]
+vias [expr {$bridge_x - 2.5}] [expr {$y + 0.6}] [expr {$bridge_x + 2.5}] [expr {$y + 5.9}] 2 3
+
+# C_TRIM at the OUTN devices, its top plate from M_CSP's drain strap on metal4
+set link_x [expr {$ring_x + 1.8}]
+rect m2 [expr {$x + $csp_half}] [expr {$y + 0.4}] [expr {$link_x + 0.8}] [expr {$y + 3.0}]
+vias [expr {$link_x - 0.8}] [expr {$y + 0.6}] [expr {$link_x + 0.8}] [expr {$y + 2.8}] 2 4
+set plate_half [expr {$c_trim_side / 2.0 + 0.93}]
+set x [expr {$link_x + 0.8 + 1.5 + $plate_half}]
+put c_trim cap_mim_m3_1 $x $y w $c_trim_side l $c_trim_side
+rect m4 [expr {$link_x - 0.8}] [expr {$y + 0.6}] [expr {$x - $c_trim_side / 2.0 + 0.5}] [expr {$y + 2.8}]
+rect m3 [expr {$x - 2}] $rail_low [expr {$x + 2}] [expr {$y - $c_trim_side / 2.0}]
+rect via2 [expr {$x - 1.8}] [expr {$rail_low + 0.2}] [expr {$x + 1.8}] [expr {$rail_high - 0.2}]
+set trim_right [expr {$x + $plate_half}]
+
+# M_CG beside the array, its RFIN riser clear of C_TRIM
+set y $array_row
+set x [expr {max($array_x + $array_half + 3.0, $trim_right + 1.3) + 3.235}]
+set cg_half [expr {$cg_fingers * 0.48 / 2.0}]
+put m_cg nfet_01v8 $x $y w $cg_finger l 0.15 nf $cg_fingers guard 1 viagl 100
+set ring_x [expr {$x - $cg_half - 0.57}]
+rect m1 [expr {$ring_x - 0.4}] [expr {$array_rail_high - 0.1}] [expr {$ring_x + 0.1}] [expr {$y - 3}]
+straps $x $y $cg_finger $cg_fingers 0.48
+gates $x $y $cg_finger $cg_fingers 0.48 0.16 [expr {$x + 1.5}]
+drop VBCG [expr {$x + 1.5}] [expr {$y - $cg_finger / 2.0 - 0.61}]
+
+# OUTP from R_CG's last two units to the M_CG drain on a metal3 link, over
+# VSS metal2 where it crosses R_SRC; 1.7 mA on 2 um, 75 via1 and 48 via2
+# on each pad, 30 via2 on the drain strap
+foreach name {r_cg4 r_cg5} {
+    vias [expr {$ux($name) - 2.6}] [expr {$top_pad - 1.0}] [expr {$ux($name) + 2.6}] [expr {$top_pad + 1.0}] 1 3
+}
+rect m3 [expr {$ux(r_cg4) - 2.6}] [expr {$top_pad - 1.0}] [expr {$x - 0.2}] [expr {$top_pad + 1.0}]
+vias [expr {$x - 2.6}] [expr {$y + 0.5}] [expr {$x - 0.2}] [expr {$y + 3.5}] 2 3
+drop OUTP [expr {$x - 1.4}] [expr {$y + 2}] 0.6
+
+# VSS from the dummy between the RF links: metal2 under the OUTP link, a
+# metal2 line between the pad rows, a metal3 line above the ring
+set dummy_x $ux(dummy_right)
+rect m2 [expr {$ux(r_src1) - 2.6}] [expr {$top_pad - 1.0}] $dummy_x [expr {$top_pad + 1.0}]
+rect m2 [expr {$dummy_x - 2.6}] [expr {$y - 0.15}] [expr {$dummy_x + 2.6}] [expr {$top_pad + 1.0}]
+rect via1 [expr {$dummy_x - 2.4}] [expr {$top_pad - 0.8}] [expr {$dummy_x + 2.4}] [expr {$top_pad + 0.8}]
+rect m2 $dummy_x [expr {$y - 0.12}] [expr {$x + $cg_half + 0.3}] [expr {$y + 0.12}]
+rect m3 [expr {$ux(r_cg3) - 2.8}] [expr {$y + 3.0}] [expr {$dummy_x + 0.8}] [expr {$y + 3.6}]
+vias [expr {$dummy_x - 0.8}] [expr {$y + 2.9}] [expr {$dummy_x + 0.8}] [expr {$y + 3.7}] 1 3
+
+# RFIN from R_SRC to the M_CG source on metal2 over the dummy, and down to
+# the input bus; 1.7 mA on 2 um, 75 via1 on the pad, 24 via2 and 2 um of metal3
+set x_src $ux(r_src1)
+vias [expr {$x_src - 2.6}] [expr {$bottom_pad - 1.0}] [expr {$x_src + 2.6}] [expr {$bottom_pad + 1.0}] 1 2
+rect m2 [expr {$x_src - 2.6}] [expr {$bottom_pad - 1.0}] [expr {$x - $cg_half}] [expr {$bottom_pad + 1.0}]
+vias [expr {$x - 2.2}] [expr {$y - $cg_finger / 2.0 + 0.2}] [expr {$x - 0.2}] [expr {$y - 0.5}] 2 3
+drop RFIN [expr {$x - 1.2}] [expr {$y - 2}] 1.0
+set cg_right [expr {$x + 3.235}]
+
+# S_OUT beside M_CG, the switches' OUTN straps facing each other and a VSS
+# line between each switch's OUTP and OUTN risers
+set x [expr {$cg_right + 0.5 + 2.28}]
+set half [expr {$out_finger / 2.0}]
+put s_outn nfet_01v8_lvt $x $y w $out_finger l 0.15 nf $outn_fingers guard 1 viagl 100
+rect m1 [expr {$x - 1.5}] [expr {$array_rail_high - 0.1}] [expr {$x - 0.95}] [expr {$y - 3}]
+straps $x $y $out_finger $outn_fingers 0.48 1.6 1.6
+gates $x $y $out_finger $outn_fingers 0.48 0.16 $x
+tap OUTP [expr {$x - 1.98}] [expr {$y - 2}]
+tap OUTN [expr {$x + 1.98}] [expr {$y + 1.6}]
+drop TIE $x [expr {$y + $half + 0.61}]
+shield $x [expr {$y + $half + 1.5}]
+set rail_right [expr {$x + 2}]
+
+set x [expr {$x + 7}]
+set pitch [pitch $outp_length]
+set edge [expr {$outp_fingers * $pitch / 2.0}]
+put s_outp pfet_01v8_lvt $x $y w $out_finger l $outp_length nf $outp_fingers guard 1 viagr 100
+straps $x $y $out_finger $outp_fingers $pitch 1.6 1.6
+gates $x $y $out_finger $outp_fingers $pitch 0.205 $x 1
+tap OUTN [expr {$x - $edge - 1.5}] [expr {$y - 2}]
+tap OUTP [expr {$x + $edge + 1.5}] [expr {$y + 1.6}]
+drop TIEB $x [expr {$y + $half + 0.655}]
+shield $x [expr {$y + $half + 1.55}]
+rect m1 [expr {$x + 1.8}] [expr {$y - 3.4}] [expr {$x + 4.7}] [expr {$y - 2.6}]
+stack [expr {$x + 4.3}] [expr {$y - 3}] 1 3
+vdda [expr {$x + 4.3}] [expr {$y - 3}]
+
+# Room for the gain-step network: right of S_OUT, from the lower VSS rail
+# to the output bus. OUTP, OUTN and NCS run along its top.
+set room_left [expr {$x + 5.5}]
+foreach track {VSS1 OUTP VSS2 OUTN VSS3 NCS} {
+    lappend span($track) [expr {$room_left + $room_width}]
+}
+
+# Switches: S_BN, S_BPN, S_BPP
+set y $cs_row
+set x [expr {$room_left + $room_width + 5}]
+foreach {name device source drain gate size} {
+    s_bn nfet_01v8 VBN GN TH bn
+    s_bpn nfet_01v8 VBP GP TH bp
+    s_bpp pfet_01v8 VBP GP THB bp
 } {
     set switch_width [set ${size}_switch_width]
     set half [expr {$switch_width / 2.0}]
     if {$device eq "nfet_01v8"} {
         set contact 0.16
         put $name $device $x $y w $switch_width l 0.15 nf 1 guard 1 viagb 100
-        rect m1 [expr {$x - 0.4}] 1 [expr {$x + 0.4}] [expr {$y - $half - 0.8}]
+        rect m1 [expr {$x - 0.4}] [expr {$rail_high - 0.1}] [expr {$x + 0.4}] [expr {$y - $half - 0.8}]
     } else {
         set contact 0.205
         put $name $device $x $y w $switch_width l 0.15 nf 1 guard 1 viagb 100
@@ -287,75 +514,84 @@ foreach {name device x source drain gate size} {
     rect m1 [expr {$x - 0.4}] [expr {$y + $half + $contact}] [expr {$x + 0.4}] [expr {$y + $half + $contact + 0.9}]
     stack $x [expr {$y + $half + $contact + 0.45}] 1 3
     drop $gate $x [expr {$y + $half + $contact + 0.45}]
+    set x [expr {$x + 6}]
 }
 
 # Gate resistors R_BN and R_BP
-foreach {name x length bottom top} [list r_bn 152 $r_bn_length VBN GN r_bp 158 $r_bp_length VBP GP] {
-    put $name res_high_po_1p41 $x $y l $length guard 1 viagb 100
-    set ring_low [expr {$y - $length / 2.0 - 2.6}]
-    rect m1 [expr {$x - 0.4}] 1 [expr {$x + 0.4}] $ring_low
-    stack $x [pad_y $y $length -1] 1 3
-    drop $bottom $x [pad_y $y $length -1]
-    rect m1 $x [expr {[pad_y $y $length 1] - 0.4}] [expr {$x + 2.9}] [expr {[pad_y $y $length 1] + 0.4}]
-    stack [expr {$x + 2.5}] [pad_y $y $length 1] 1 3
-    drop $top [expr {$x + 2.5}] [pad_y $y $length 1]
+set y_r [expr {$y + 3.5}]
+foreach {name length bottom top} [list r_bn $r_bn_length VBN GN r_bp $r_bp_length VBP GP] {
+    put $name res_high_po_1p41 $x $y_r l $length guard 1 viagb 100
+    set ring_low [expr {$y_r - $length / 2.0 - 2.6}]
+    rect m1 [expr {$x - 0.4}] [expr {$rail_high - 0.1}] [expr {$x + 0.4}] $ring_low
+    stack $x [pad_y $y_r $length -1] 1 3
+    drop $bottom $x [pad_y $y_r $length -1]
+    rect m1 $x [expr {[pad_y $y_r $length 1] - 0.4}] [expr {$x + 2.9}] [expr {[pad_y $y_r $length 1] + 0.4}]
+    stack [expr {$x + 2.5}] [pad_y $y_r $length 1] 1 3
+    drop $top [expr {$x + 2.5}] [pad_y $y_r $length 1]
+    set x [expr {$x + 6}]
 }
 
-# MIM arrays: bottom plates merged on metal3, top plates bridged on metal4 below
-proc mim {name x unit columns rows top bottom drop_x} {
-    set side [expr {$unit + 3.06}]
-    set array_width [expr {$columns * ($unit + 1.86) + ($columns - 1) * 1.2}]
-    set array_height [expr {$rows * ($unit + 1.0) + ($rows - 1) * 1.2}]
-    set cx [expr {$x + $array_width / 2.0}]
-    set cy [expr {$::cap_base + $array_height / 2.0}]
-    put $name cap_mim_m3_1 $cx $cy w $unit l $unit nx $columns ny $rows
-    set left $x
-    set low $::cap_base
-    set high [expr {$low + $array_height}]
-    rect m3 $left $low [expr {$left + $array_width}] $high
-    for {set i 0} {$i < $columns} {incr i} {
-        set plate [expr {$left + 0.395 + $i * $side}]
-        rect m4 [expr {$plate + 1}] [expr {$low - 1.5}] [expr {$plate + 3}] [expr {$low + 2.2}]
-    }
-    rect m4 [expr {$left + 1.395}] [expr {$low - 1.5}] [expr {max($left + 0.395 + ($columns - 1) * $side + 3, $drop_x + 0.4)}] [expr {$low - 0.5}]
-    lappend ::span($top) $drop_x
-    line m4 $drop_x [track $top] [expr {$low - 0.5}] 0.4
-    rect via3 [expr {$drop_x - 0.2}] [expr {[track $top] - 0.2}] [expr {$drop_x + 0.2}] [expr {[track $top] + 0.2}]
-    line m3 $drop_x [expr {[track $top] - 0.3}] [expr {[track $top] + 0.3}]
-    rect via2 [expr {$drop_x - 0.2}] [expr {[track $top] - 0.2}] [expr {$drop_x + 0.2}] [expr {[track $top] + 0.2}]
-    if {$bottom eq "VSS"} {
-        rect m3 [expr {$left + 2}] $high [expr {$left + $array_width - 2}] $::vss_top
-    }
+# VDDA from the strap down to the input bus, for the CS row's wells
+set x [expr {$x - 2}]
+drop VDDA $x $vdda_low 0.6
+vdda $x $vdda_low
+set width [expr {$x + 2}]
+
+# Input capacitors under the CS gates, top plates up to the input bus.
+# RFIN joins their bottom plates and rises from C_CP straight to the M_CG
+# source, with its pin between.
+set c_cn [mim c_cn 5 $cap_top $c_cn_unit 2 2 GN $csn_gate 1]
+set x [expr {[lindex $c_cn 2] + 3.6}]
+mim c_cp $x $cap_top $c_cp_unit 2 2 GP $csp_gate 1
+rect m3 [expr {[lindex $c_cn 2] - 1}] [expr {$cap_top - 6}] [expr {$x + 1}] $cap_top
+drop RFIN [expr {$cg_right - 3.235 - 1.2}] [expr {$cap_top - 1}] 1.0
+
+# C_CS above the output bus, NCS straight up from R_CS to a 3 um bar; C_BG beside it
+set c_cs [mim c_cs 6 $cs_low $c_cs_unit 4 4 NCS $bridge_x -1 2.5 3.0]
+set x [expr {[lindex $c_cs 2] + 4}]
+mim c_bg $x $cs_low $c_bg_unit 2 2 VBCG [expr {$x + 20}] -1
+rect m3 [expr {[lindex $c_cs 2] - 1}] [expr {$cs_low + 5}] [expr {$x + 1}] [expr {$cs_low + 8}]
+set vss_top [expr {[lindex $c_cs 1] + 0.8}]
+set height [expr {$vss_top + 3}]
+rect m3 8 [lindex $c_cs 1] [expr {[lindex $c_cs 2] - 2}] $vss_top
+
+# Rails and VDDA
+foreach {low high right} [list $rail_low $rail_high $width $array_rail $array_rail_high $rail_right] {
+    rect m1 0 $low $right $high
+    rect m2 0 $low $right $high
+    rect via1 0.5 [expr {$low + 0.5}] [expr {$right - 0.5}] [expr {$high - 0.5}]
+    rect via2 0.5 [expr {$low + 0.5}] 2.5 [expr {$high - 0.5}]
 }
+rect m3 0 0 3 $height
+rect m3 0 $vss_top $width $height
+rect m2 0 $vdda_low $width $vdda_high
 
-mim c_cs 6 $c_cs_unit 4 4 NCS VSS 60
-mim c_cp 122 $c_cp_unit 2 2 GP RFIN 150
-mim c_cn 177 $c_cn_unit 2 2 GN RFIN 196
-mim c_bg 222 $c_bg_unit 2 2 VBCG VSS 244
-mim c_trim 272 $c_trim_side 1 1 OUTN VSS 278
-
-# RFIN under both coupling capacitors
-rect m3 170 $cap_base 179 [expr {$cap_base + 3}]
-line m3 174.5 [track RFIN] [expr {$cap_base + 3}]
-lappend span(RFIN) 174.5
-rect via2 174.3 [expr {[track RFIN] - 0.2}] 174.7 [expr {[track RFIN] + 0.2}]
-
-# Tracks, each as long as its net needs
-foreach net $tracks {
-    set y [track $net]
-    set left [expr {[tcl::mathfunc::min {*}$span($net)] - 0.5}]
-    rect m2 $left [expr {$y - 0.4}] [expr {[tcl::mathfunc::max {*}$span($net)] + 0.5}] [expr {$y + 0.4}]
-    if {$net ni {GN GP NCS}} {
-        box ${left}um [expr {$y - 0.4}]um [expr {$left + 0.4}]um [expr {$y + 0.4}]um
-        label $net c metal2
+# Tracks, each as long as its net needs; the VSS ones start on the VSS spine
+foreach track [concat $upper $lower] {
+    set y $track_y($track)
+    set half $track_half($track)
+    set left [expr {[tcl::mathfunc::min {*}$span($track)] - 0.5}]
+    set right [expr {[tcl::mathfunc::max {*}$span($track)] + 0.5}]
+    if {[string match VSS* $track]} {
+        rect m2 0 [expr {$y - $half}] $right [expr {$y + $half}]
+        rect via2 0.5 [expr {$y - 0.2}] 2.5 [expr {$y + 0.2}]
+    } else {
+        rect m2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    }
+    if {$track ni {VSS1 VSS2 VSS3 GN GP NCS VDDA}} {
+        box ${left}um [expr {$y - $half}]um [expr {$left + 0.4}]um [expr {$y + $half}]um
+        label $track c metal2
     }
 }
 
 # Ports
-box 5um 0um 6um 3um
+set x $ux(r_src2)
+box [expr {$x - 0.5}]um ${array_rail}um [expr {$x + 0.5}]um ${array_rail_high}um
 label VSS c metal2
-box 5um ${vdda_low}um 6um [expr {$vdda_low + 3}]um
+box 5um ${vdda_low}um 6um ${vdda_high}um
 label VDDA c metal2
+box [expr {$vddcg_x - 0.5}]um [expr {$vdda_high - 1}]um [expr {$vddcg_x + 0.5}]um ${vdda_high}um
+label VDDCG c metal3
 
 select top cell
 port makeall
