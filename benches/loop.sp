@@ -25,8 +25,8 @@ CINJ sg inj 1
 VINJ inj 0 dc 0 ac 1
 
 * follower gate load on the returned side, biased like XMF1
-XMFL vdda s nfl 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16
-XRFL nfl 0 0 sky130_fd_pr__res_high_po_0p35 l=55
+XMFL vdda s nfl 0 sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRFL nfl 0 0 sky130_fd_pr__res_high_po_0p35 l=18
 
 * the wire loads of lna_analog
 CWVBCG vbcg 0 20f

@@ -29,9 +29,9 @@ set level = $&level
 print v(vdda) i(vdda) v(xdut.vbcg) i(vicsn) i(vicg) v(outp) v(outn) v(xdut.xcmfb.vcmt) v(xdut.xcmfb.vcsr)
 + @m.xdut.xcmfb.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcmfb.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xm5.msky130_fd_pr__pfet_01v8[vdsat] > op.txt
-print @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8[vgs]
-+ @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8[gds]
-+ @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8[vth] > active.txt
+print @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[vgs]
++ @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[vth] > active.txt
 print v(rfin) v(outp) v(outn) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbp) v(xdut.vbp0) v(xdut.xcmfb.vcmt) v(xdut.xcmfb.vcsr) v(xdut.xcmfb.ntail)
 ac lin 1 1e9 1e9
 print real(v(outn)) imag(v(outn)) real(v(src)) imag(v(src)) >> op.txt
@@ -46,11 +46,11 @@ print v(outp) v(outn)
 + @m.xproben.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xproben.msky130_fd_pr__nfet_01v8_lvt[vgs]
 + @m.xproben.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobep.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xprobep.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xprobep.msky130_fd_pr__pfet_01v8_lvt[vth]
-+ @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8[vgs]
-+ @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8[gds]
-+ @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8[vth]
-+ @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8[vgs]
-+ @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8[gds]
-+ @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8[vth] > charge.txt
++ @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8_lvt[vgs]
++ @m.xdut.xcmfb.xsfn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8_lvt[vth]
++ @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[vgs]
++ @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vth] > charge.txt
 .endc
 .end
