@@ -36,27 +36,167 @@ XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.
 XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBCG: 1/10 copy of M_CG over ten R_SRC units, 150 uA
-XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* VBCG: 1/10 copy of M_CG over twenty R_SRC units
+* 3.2:1 rather than 3:1: with 0.6 V across it against the diode's 1.2 V,
+* this mirror gives 0.87 of its size ratio at tt. 147 uA here gives the core
+* 1.46 mA.
+XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS4 NS3 NS4 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS5 NS4 NS5 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS6 NS5 NS6 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS7 NS6 NS7 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS8 NS7 NS8 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS9 NS8 NS9 VSS sky130_fd_pr__res_high_po_5p73 l=3.5
-XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=3.5
+XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS4 NS3 NS4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS5 NS4 NS5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS6 NS5 NS6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS7 NS6 NS7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS8 NS7 NS8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS9 NS8 NS9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS10 NS9 NS10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS11 NS10 NS11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS12 NS11 NS12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS13 NS12 NS13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS14 NS13 NS14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS15 NS14 NS15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS16 NS15 NS16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS17 NS16 NS17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS18 NS17 NS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS19 NS18 NS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRS20 NS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
-* VBN: 1/10 copy of M_CSN at 375 uA; the core runs near 12x by its higher VDS
-XMPBN VBN VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMNBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=2
-+ ad=3.63 as=7.25 pd=13.08 ps=26.16
+* OUTP level
+* A second 1/10 copy of M_CG, with ten times R_CG above it (35 units) and
+* R_SRC below, carries I_CG/10 at the core's VDS, so LEVEL follows OUTP and
+* with it the OUTN level that the loop holds.
+XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XRLD1 VDDA NLD1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD2 NLD1 NLD2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD3 NLD2 NLD3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD4 NLD3 NLD4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD5 NLD4 NLD5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD6 NLD5 NLD6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD7 NLD6 NLD7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD8 NLD7 NLD8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD9 NLD8 NLD9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD10 NLD9 NLD10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD11 NLD10 NLD11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD12 NLD11 NLD12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD13 NLD12 NLD13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD14 NLD13 NLD14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD15 NLD14 NLD15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD16 NLD15 NLD16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD17 NLD16 NLD17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD18 NLD17 NLD18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD19 NLD18 NLD19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD20 NLD19 NLD20 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD21 NLD20 NLD21 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD22 NLD21 NLD22 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD23 NLD22 NLD23 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD24 NLD23 NLD24 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD25 NLD24 NLD25 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD26 NLD25 NLD26 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD27 NLD26 NLD27 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD28 NLD27 NLD28 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD29 NLD28 NLD29 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD30 NLD29 NLD30 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD31 NLD30 NLD31 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD32 NLD31 NLD32 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD33 NLD32 NLD33 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD34 NLD33 NLD34 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLD35 NLD34 LEVEL VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS1 NLS NLS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS2 NLS1 NLS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS3 NLS2 NLS3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS4 NLS3 NLS4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS5 NLS4 NLS5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS6 NLS5 NLS6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS7 NLS6 NLS7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS8 NLS7 NLS8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS9 NLS8 NLS9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS10 NLS9 NLS10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS11 NLS10 NLS11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS12 NLS11 NLS12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS13 NLS12 NLS13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS14 NLS13 NLS14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS15 NLS14 NLS15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS16 NLS15 NLS16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS17 NLS16 NLS17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS18 NLS17 NLS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS19 NLS18 NLS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRLS20 NLS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+
+* VBN: 1/20 copy of M_CSN, one of its 12.5 um fingers, with its drain held at
+* the OUTP level
+* The servo sets VBN so that SENSE equals LEVEL. The copy then runs at the
+* core's VDS and carries (VDDA - LEVEL)/23 units, which is 35/23 of I_CG/10,
+* so I_CS = 3.04 I_CG from unit ratios alone, whatever the mirror's VDS
+* dependence at L = 0.15 um.
+XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX2 NX1 NX2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX3 NX2 NX3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX4 NX3 NX4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX5 NX4 NX5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX6 NX5 NX6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX7 NX6 NX7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX8 NX7 NX8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX9 NX8 NX9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX10 NX9 NX10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX11 NX10 NX11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX12 NX11 NX12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX13 NX12 NX13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX14 NX13 NX14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX15 NX14 NX15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX16 NX15 NX16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX17 NX16 NX17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX18 NX17 NX18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX19 NX18 NX19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX20 NX19 NX20 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX21 NX20 NX21 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX22 NX21 NX22 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX23 NX22 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+
+* servo amplifier
+* Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The
+* inputs sit at 1.0 to 1.4 V and VBN at 0.7 to 0.85 V, so the pair is low-Vt
+* NMOS with low-Vt PMOS loads, and the output swings below the pair's sources.
+* 20 um and 60 um loads, and the NMOS mirror, at L = 1 um keep the gain near
+* 40 dB, so SENSE sits within 3 mV of LEVEL.
+* Two 25 uA tails with 20 kohm between the sources: the degeneration sets the
+* gain-bandwidth near 35 MHz with 70 degrees of margin, and still steers the
+* whole tail with the 0.6 V that SENSE starts above LEVEL.
+XMTA NTA VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMTB NTB VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRDG NTA NTB VSS sky130_fd_pr__res_high_po_0p35 l=22
+XMSA NDA LEVEL NTA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSB NDB SENSE NTB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMOA NMD NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=32.32 ps=48.48
+XMOB VBN NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=32.32 ps=48.48
+XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 4 pF slows VBN's rise, so the NMOS current arrives gently on the tied
 * outputs, which the PMOS line has already lifted
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* slew helper
+* The OTA alone slews VBN at about 125 uA, and the CS current then arrives
+* 20 ns later than from a diode. This pair adds 15 x 21 uA while SENSE is
+* above the tap 17 units over LEVEL, that is while the copy carries less than
+* half its current, and is off with 0.25 V to spare once the loop has settled.
+* The small L = 0.35 um mirror turns off within a nanosecond; a slower one
+* carried VBN 20 mV past its level at ff_hot. The sensing device is a quarter
+* of the tap's, which adds about 50 mV of offset and keeps its leakage under 0.4 uA
+* at the hot corners.
+* S_H keeps the helper off VBN until the NMOS line is released, because the
+* short low-Vt output leaks 4 uA at ff_hot with its gate at VDDA. An NMOS
+* switch, since a PMOS one at VBN's level is off at ss_cold.
+XMTH NHS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMHA VDDA NLD18 NHS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHB NHD SENSE NHS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XMOH NHP NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VBP0: 1/5 copy of M_CSP at 700 uA, the open-loop preset. It follows IREF
 * while the CS current does not, so it sits 50 to 80 mV above the loop's
@@ -67,7 +207,7 @@ XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
 XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6
 + ad=13.05 as=17.4 pd=46.74 ps=62.32
 
-* VTAIL: own diode, keeps pin noise off the OTA tail, 50 uA
+* VTAIL: own diode, keeps pin noise off the OTA tails, 50 uA
 XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNT VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -80,8 +220,8 @@ XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * power-down and for the first charge cycles, and releases the PMOS line one
 * cycle before the NMOS line. The tied outputs then rise toward VDDA and come
 * down to their level as the NMOS current arrives, rather than fall to
-* 0.4 V while the NMOS line wins the race. Both clamps hold against their
-* running diode currents, 375 and 700 uA.
+* 0.4 V while the NMOS line wins the race. The NMOS clamp holds against the
+* servo's 125 uA, and the PMOS clamp against its running 700 uA diode.
 XSBN VBN CSNPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBP VBP0 CSPPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
