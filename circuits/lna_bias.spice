@@ -159,47 +159,54 @@ XRX23 NX22 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The
 * inputs sit at 1.0 to 1.4 V and VBN at 0.7 to 0.85 V, so the pair is low-Vt
 * NMOS with low-Vt PMOS loads, and the output swings below the pair's sources.
-* 20 um and 60 um loads, and the NMOS mirror, at L = 1 um keep the gain near
-* 40 dB, so SENSE sits within 3 mV of LEVEL.
-* Two 25 uA tails with 20 kohm between the sources: the degeneration sets the
-* gain-bandwidth near 35 MHz with 70 degrees of margin, and still steers the
-* whole tail with the 0.6 V that SENSE starts above LEVEL.
+* Two 25 uA tails with 10 kohm between the sources: the degeneration holds the
+* loop near 60 to 90 MHz with 78 degrees of margin or more, and the pair still
+* steers its whole tail with the 0.6 V that SENSE starts above LEVEL. The
+* 3:1 mirrors at L = 0.5 um keep their poles well above that; the gain near
+* 34 dB leaves SENSE within 8 mV of LEVEL, 1.4 percent of the current.
 XMTA NTA VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMTB NTB VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRDG NTA NTB VSS sky130_fd_pr__res_high_po_0p35 l=22
+XRDG NTA NTB VSS sky130_fd_pr__res_high_po_0p35 l=11
 XMSA NDA LEVEL NTA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSB NDB SENSE NTB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMOA NMD NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=32.32 ps=48.48
-XMOB VBN NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=32.32 ps=48.48
-XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMOA NMD NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
+XMOB VBN NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
+XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 4 pF slows VBN's rise, so the NMOS current arrives gently on the tied
 * outputs, which the PMOS line has already lifted
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * slew helper
-* The OTA alone slews VBN at about 125 uA, and the CS current then arrives
-* 20 ns later than from a diode. This pair adds 15 x 21 uA while SENSE is
+* The OTA alone slews VBN at about 110 uA, and the CS current then arrives
+* 20 ns later than from a diode. This comparator adds 10 x 34 uA while SENSE is
 * above the tap 17 units over LEVEL, that is while the copy carries less than
 * half its current, and is off with 0.25 V to spare once the loop has settled.
-* The small L = 0.35 um mirror turns off within a nanosecond; a slower one
-* carried VBN 20 mV past its level at ff_hot. The sensing device is a quarter
-* of the tap's, which adds about 50 mV of offset and keeps its leakage under 0.4 uA
-* at the hot corners.
-* S_H keeps the helper off VBN until the NMOS line is released, because the
-* short low-Vt output leaks 4 uA at ff_hot with its gate at VDDA. An NMOS
-* switch, since a PMOS one at VBN's level is off at ss_cold.
-XMTH NHS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMHA VDDA NLD18 NHS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMHB NHD SENSE NHS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XMOH NHP NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* Low-Vt followers take both inputs down by a VGS, because with SENSE at VDDA
+* the pair's drain would otherwise sit above its load's reach at ss_cold.
+* The sensing device is a quarter of the tap's for about 50 mV more offset,
+* which keeps the helper's leakage into VBN under 0.8 uA at ff_hot.
+* The 2 and 20 um mirror at L = 0.5 um turns off within a nanosecond or two
+* and leaks ten times less than one at 0.35 um, whose 3 uA moved I_CS by
+* 3 percent at ff_hot.
+* S_H keeps the helper off VBN until the NMOS line is released, and so off
+* the NMOS clamp in power-down. An NMOS switch, since a PMOS one at VBN's
+* level is off at ss_cold.
+XMFT VDDA NLD18 NFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS VDDA SENSE NFS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTFT NFT VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTFS NFS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTH NHS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHA VDDA NFT NHS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHB NHD NFS NHS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOH NHP NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VBP0: 1/5 copy of M_CSP at 700 uA, the open-loop preset. It follows IREF
-* while the CS current does not, so it sits 50 to 80 mV above the loop's
+* while the CS current follows I_CG, so it sits 50 to 80 mV above the loop's
 * VBP at tt and ss_cold, and the loop takes that up once fc falls. The 1/5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
 XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
@@ -221,7 +228,7 @@ XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * cycle before the NMOS line. The tied outputs then rise toward VDDA and come
 * down to their level as the NMOS current arrives, rather than fall to
 * 0.4 V while the NMOS line wins the race. The NMOS clamp holds against the
-* servo's 125 uA, and the PMOS clamp against its running 700 uA diode.
+* servo's 110 uA, and the PMOS clamp against its running 700 uA diode.
 XSBN VBN CSNPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBP VBP0 CSPPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
