@@ -16,6 +16,15 @@ XPROBEN outn probe_n outn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPROBEP outn probe_p outn vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
+* S_BN probe, the same way: a copy of S_BN on a follower of VBN, since VBN
+* is inside the macro
+BPROBEBN probe_vbn 0 v=v(xdut.vbn)
+VPROBEBN probe_bn 0 0
+VPROBEBNP probe_bnp 0 {vdd}
+XPROBEBN probe_vbn probe_bn probe_vbn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPROBEBNP probe_vbn probe_bnp probe_vbn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -41,6 +50,8 @@ alter vtieset dc = $level
 alter vtrimset dc = $level
 alter vproben dc = $level
 alter vprobep dc = 0
+alter vprobebn dc = $level
+alter vprobebnp dc = 0
 op
 print v(outp) v(outn)
 + @m.xproben.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xproben.msky130_fd_pr__nfet_01v8_lvt[vgs]
@@ -51,6 +62,9 @@ print v(outp) v(outn)
 + @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsfp.msky130_fd_pr__pfet_01v8_lvt[vth]
 + @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[vgs]
 + @m.xdut.xcmfb.xsrn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[gds]
-+ @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vth] > charge.txt
++ @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsrp.msky130_fd_pr__pfet_01v8_lvt[vth]
++ @m.xprobebn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xprobebn.msky130_fd_pr__nfet_01v8_lvt[vgs]
++ @m.xprobebn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xprobebnp.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xprobebnp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xprobebnp.msky130_fd_pr__pfet_01v8_lvt[vth] > charge.txt
 .endc
 .end

@@ -41,7 +41,7 @@ XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd
 * this mirror gives 0.87 of its size ratio at tt. 147 uA here gives the core
 * 1.46 mA.
 XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -67,7 +67,7 @@ XRS20 NS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * A second 1/10 copy of M_CG, with ten times R_CG above it (35 units) and
 * R_SRC below, carries I_CG/10 at the core's VDS, so LEVEL follows OUTP and
 * with it the OUTN level that the loop holds.
-XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRLD1 VDDA NLD1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLD2 NLD1 NLD2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLD3 NLD2 NLD3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -127,9 +127,10 @@ XRLS20 NLS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * VBN: 1/20 copy of M_CSN, one of its 12.5 um fingers, with its drain held at
 * the OUTP level
 * The servo sets VBN so that SENSE equals LEVEL. The copy then runs at the
-* core's VDS and carries (VDDA - LEVEL)/23 units, which is 35/23 of I_CG/10,
-* so I_CS = 3.04 I_CG from unit ratios alone, whatever the mirror's VDS
-* dependence at L = 0.15 um.
+* core's VDS and carries (VDDA - LEVEL)/22 units, which is 35/22 of I_CG/10,
+* so I_CS = 3.18 I_CG from unit ratios alone, whatever the mirror's VDS
+* dependence at L = 0.15 um. 22 rather than 23 units centres the gain
+* balance at tt, each unit moving it by about 0.13 dB and 0.5 mW.
 XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.63 as=3.63 pd=25.58 ps=25.58
 XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX2 NX1 NX2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -152,8 +153,7 @@ XRX18 NX17 NX18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX19 NX18 NX19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX20 NX19 NX20 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX21 NX20 NX21 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX22 NX21 NX22 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX23 NX22 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX22 NX21 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
 * servo amplifier
 * Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The

@@ -5,8 +5,8 @@
 * CG replica, 1/5 of the core
 * its drain VCMT is the DC level of OUTP and only feeds the OTA gate
 * 1/5 rather than 1/10, for a smaller share of the OUTN offset
-XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2
-+ ad=2.18 as=4.35 pd=15.58 ps=16.16
+XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=13.16
 * Both resistors are five times the core's, from its unit (res_high_po_5p73
 * at l = 0.9), so that contact and body keep the core's ratio at every corner.
 * drain, 17.5 units

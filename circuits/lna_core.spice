@@ -6,9 +6,13 @@
 .subckt lna_core VDDA VSS RFIN OUTP OUTN VBCG VBN VBP TIE TIEB TH THB VDDCS VSSCS VDDCG
 
 * common-gate stage
-* 75 um at 1.5 mA gives gm+gmb near 16 mS, which with R_SRC makes 50 ohm
-XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10
-+ ad={0.29*(75/2+3.75)} as={0.29*(75/2+3.75)} pd={6*0.58+15} ps={6*0.58+15}
+* 60 um at 1.45 mA: gm+gmb with R_SRC makes 50 ohm (S11 -11.5 dB at tt).
+* At 75 um the device ran at less overdrive than the CS pair, and its gm
+* rose faster at cold: the nominal gain imbalance reached 2.0 dB at ff,
+* -40 C with low passives, 1.0 dB at 60 um. 50 um gained nothing more
+* and cost noise (balance, ac and noise benches, schematic, this session).
+XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10
++ ad={0.29*(60/2+3)} as={0.29*(60/2+3)} pd={6*0.58+12} ps={6*0.58+12}
 * Every resistor whose ratio sets the bias or the balance is built from one
 * unit, res_high_po_5p73 at l = 0.9 (124 ohm at tt), because the kit adds
 * about 73 ohm of contact with no temperature coefficient to each segment.
@@ -23,9 +27,10 @@ XRCG5 NCG3 OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * by 0.25 V at ss_cold
 XRSRC1 RFIN NSRC VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRSRC2 NSRC VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-* OUTN trim, 250 fF: OUTP lags OUTN by 6 degrees at 1 GHz, and this pole
-* on the low-impedance OUTN gives the CS path the same lag
-XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* OUTN trim, 470 fF: OUTP lags OUTN by about 4 degrees at 1 GHz on the
+* extracted core without it, and this pole on the low-impedance OUTN gives
+* the CS path the same lag
+XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * gate bypass, 3.2 pF against the 600 ohm bias diode
 XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -57,12 +62,20 @@ XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * S_BN and S_BP short the gate resistors while charging and until the trim
 * takes over, so the gates follow the lines as they come up, and the loop
 * settles with C_CP on VBP directly rather than behind R_BP. They cannot
-* hold a gate that RFIN pushes past its line: at ss, -40 C an NMOS switch
-* at 0.84 V is off, so the sequencer keeps the CS lines down until RFIN
-* has settled.
+* hold a gate that RFIN pushes past its line, so the sequencer keeps the
+* CS lines down until RFIN has settled.
 * 4 and 5 um: the channel charge that a switch leaves on its gate line as
 * the trim takes over is a current step, 5% for a 10 um S_BN
-XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* S_BN is a transmission gate of low-Vt devices: VBN sits near 0.84 V at
+* ss, -40 C, where a standard-Vt NMOS had no overdrive and GN lagged VBN by
+* 3 mV at the trim hand-over, 40 mV on OUTN that settled after READY. The
+* low-Vt NMOS is still at threshold there, so the low-Vt PMOS (0.14 V of
+* overdrive at 1.62 V) carries it, and the two channel charges cancel in
+* part. The op bench prints its overdrive and on-resistance in the charge
+* state.
+XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBNP VBN THB GN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S_BP is a transmission gate, because GP comes down from VDDA, where an
 * NMOS switch is off

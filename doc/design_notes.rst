@@ -6,7 +6,7 @@ How it works
 
 The input pin RFIN is the source of the common-gate device M_CG, whose
 1/(gm + gmb) in parallel with R_SRC makes the 50 ohm match. M_CG drives
-OUTP through R_CG (450 ohm) in phase with RFIN. The same node drives the
+OUTP through R_CG (434 ohm) in phase with RFIN. The same node drives the
 gates of the complementary common-source pair M_CSN and M_CSP through MIM
 coupling capacitors, and the pair drives OUTN in antiphase into R_CS,
 which returns to ground through the 20 pF C_CS. The channel noise of M_CG
@@ -25,11 +25,26 @@ M_CSP, 13% R_CG, 10% R_SRC and 8% M_CG, from the noise bench with the
 core's devices named, in the sizing runs. The extracted core has no device
 names, so the bench in CI names only the fixture's resistors.
 
+Every resistor whose ratio sets the bias or the balance is built from one
+unit, res_high_po_5p73 at l = 0.9 um (124 ohm at tt), in series and
+parallel: R_CG is 3.5 units, R_SRC 2 and R_CS 1, because the kit adds
+about 73 ohm of contact with no temperature coefficient to every segment,
+and ratios of unequal segments moved with the passive corner and
+temperature.
+
 OUTN has no DC path to a rail. Its level is where the NMOS and PMOS
 currents of the CS pair agree, and the replica-bias loop holds it there.
-VBCG comes from a 1/10 copy of M_CG over ten R_SRC units in lna_bias. The
-CG replica in lna_cmfb is a 1/5 copy over five R_CG and five R_SRC units,
-so its drain VCMT tracks the DC level of OUTP. The CS replica (1/5 of
+VBCG comes from a 1/10 copy of M_CG over ten times R_SRC (twenty units)
+in lna_bias. The CG replica in lna_cmfb is a 1/5 copy over five times
+R_CG and R_SRC, so its drain VCMT tracks the DC level of OUTP.
+
+M_CSN's gate line VBN is not a mirror's diode, whose VDS would differ
+from the core's. A servo in lna_bias sets VBN so that a 1/20 copy of
+M_CSN, its drain held at LEVEL (the OUTP level from a second 1/10 CG
+copy over ten times R_CG), carries (VDDA - LEVEL) over 22 units, which is
+35/22 of I_CG/10. So I_CS = 3.18 I_CG from unit ratios, and the op bench
+reads I_CS from 4.03 to 5.27 mA over the corners against 4.63 mA at tt
+(rows ics and cs_cg_ratio). The CS replica (1/5 of
 M_CSN and M_CSP, with the core's finger widths) drives the OTA through
 the sensing node S, and the OTA drives VBP until S equals VCMT. The core
 PMOS takes VBP through R_BP, so both outputs sit near VDDA - I_CG R_CG.
@@ -56,8 +71,9 @@ is handed with a time constant near 100 ns. While the sequencer holds
 trim_hold, the OTA's follower gate G senses VCSR alone through S_R, and
 S_F holds S on OUTN, so C_F takes up the replica's offset from the core.
 One cycle before READY, S_R and S_F open and S_G joins G to S, which
-starts on OUTN's own level. S_G is in the loop's fast path, so it is
-20 and 40 um wide. The loop bench opens the loop at S, with a copy of the
+starts on OUTN's own level. S_G is in the loop's fast path; it is 5 and
+10 um wide, because the channel charge of a wider one stepped S as the
+trim took over. The loop bench opens the loop at S, with a copy of the
 follower gate on the returned side, and a 50 uA current step into OUTN
 (the step bench) shows the trim's damping, which the phase margin alone
 cannot.
@@ -116,17 +132,86 @@ Layout
 ------
 
 lna_core is drawn by layout/lna_core.tcl in Magic from the kit's device
-generators. R_SRC, R_CG and R_CS sit in one row at the 5.73 um unit width
-with a shorted dummy at each end, inside one guard ring. M_CSN and M_CSP
-are fingered devices with a two-finger dummy at each end. The MIMs sit
-in a row above the devices, C_CS as a 4 by 4 array of 25 um units. RFIN,
-OUTP and OUTN run on short metal2 tracks, and every port is labelled on
-metal2. The CS pair's sources have their own pins, VDDCS and VSSCS, which
-lna_analog ties to the rails, so that the wake and op benches can read
-the CS currents through ammeters. The extracted netlist has no device
-names to probe. M_CSP's VDSAT in the op bench is read from the replica
-PMOS, which has the core's VSG and current density (within 1 mV of the
-core's own on the schematic at ss_hot).
+generators; the core is 201.2 by 236.9 um (47,665 um2). Bottom to top:
+C_CN and C_CP under the CS gates, the input bus, a VSS rail, the CS row
+(M_CSN and M_CSP with two dummy fingers at each end, C_TRIM beside their
+drains), a VSS rail, the array row (the resistor array, M_CG and S_OUT),
+the output bus, the VDDA strap, C_CS and C_BG. The gain-step network's
+room and the gate-bias switches with R_BN and R_BP take the full height
+at the right.
+
+Every resistor of the core is a unit segment in one row inside one guard
+ring, with a shorted dummy at each end. R_CS sits near R_CG's centroid,
+right above the CS drains, and R_SRC's units stand apart. RFIN, OUTP and
+OUTN never run side by side without a VSS line between them: on the
+output bus the tracks are VSS, OUTP, VSS, OUTN, VSS, NCS, and in the
+array row a VSS line runs between the OUTP and RFIN links and between
+S_OUT's risers. In the extracted netlist the coupling reads 12.2 fF from
+RFIN to OUTP and 11.9 fF from OUTP to OUTN, none from RFIN to OUTN; the
+first drawing, with the three nets side by side, read 22.3, 16.8 and
+1.9 fF. C_TRIM sits beside the OUTN devices, its top plate on M_CSP's
+drain strap; on the extracted balance it went from 250 to 470 fF.
+
+The CS pair's sources have their own pins, VDDCS and VSSCS, and R_CG's
+top its own pin, VDDCG, which lna_analog ties to the rails, so that the
+benches read the CS and CG currents through ammeters. The extracted
+netlist has no device names to probe. M_CSP's VDSAT in the op bench is
+read from the replica PMOS, which has the core's VSG and current density
+(within 1 mV of the core's own on the schematic at ss_hot).
+
+Extraction is capacitance only, so every DC path is sized by
+construction to the kit's DC current rules (technology LEF, Tj = 90 C:
+0.36 mA a licon or mcon cut, 0.29 mA a via1, 0.48 mA a via2 or via3,
+2.8 mA/um of metal1 or metal2, 6.8 mA/um of metal3 or metal4), with its
+current written beside it in the script: 1.7 mA for the CG paths and
+6.2 mA for the CS paths, each above the largest that the op bench reads
+(1.62 and 5.27 mA at ff_hot). 6.2 mA needs 18 contact cuts, 22 via1, 13
+via2 and 2.2 um of metal1 or metal2; the CS source straps carry 221
+(VSSCS) and 464 (VDDCS) via2. The series resistance of each path,
+computed from the drawn widths and lengths with the kit's sheet and via
+resistances (these figures are not from a simulation, and were taken
+with M_CG at 7.5 um fingers; its 6 um fingers now shorten its straps):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Path
+     - Current
+     - Resistance
+   * - VDDCS pin to the M_CSP sources
+     - 6.2 mA
+     - 0.11 ohm
+   * - M_CSN sources to the VSSCS pin
+     - 6.2 mA
+     - 0.12 ohm
+   * - OUTN between the CS drains
+     - 6.2 mA
+     - 0.41 ohm
+   * - R_CS ends to NCS and to OUTN
+     - 6.2 mA
+     - 0.42 and 0.69 ohm
+   * - VDDCG pin to R_CG's first unit
+     - 1.7 mA
+     - 0.51 ohm
+   * - R_CG's links between units, in all
+     - 1.7 mA
+     - 4.6 ohm (1.1% of R_CG)
+   * - R_CG's last units to the M_CG drain (OUTP)
+     - 1.7 mA
+     - 1.05 ohm
+   * - M_CG source to R_SRC's first unit
+     - 1.7 mA
+     - 1.26 ohm
+   * - R_SRC's link between units
+     - 1.7 mA
+     - 2.29 ohm
+   * - R_SRC's second unit to VSS
+     - 1.7 mA
+     - 0.23 ohm
+   * - RFIN pin to the M_CG source and to C_CP
+     - signal
+     - 1.4 and 0.7 ohm
 
 Extraction adds about 2 pF of wiring and plate capacitance, most of it
 on the C_CS bottom plate. In the runs made when the core's layout key
@@ -282,10 +367,12 @@ project, and each must turn a passing row into a failing one.
      - the OTA's inputs swapped in lna_cmfb, so the loop feeds back with
        the wrong sign
      - startup row (1210 mV at tt)
-   * - vbn_mirror_narrow
-     - the PMOS mirror that feeds the VBN diode drawn 7.5 um wide in
-       place of 75 um
-     - gain row (11.7 dB at ss_hot)
+   * - vbn_copy_narrow
+     - the copy of M_CSN that the VBN servo holds drawn 1.25 um wide in
+       place of 12.5 um
+     - ics row (48 mA at tt on the schematic, 110 mW; the gain row
+       still holds, 14.6 dB at ff_hot, so this fault moved from the gain
+       row to the ics row when the servo replaced the mirror)
    * - cs_lines_swapped
      - the sequencer releases csn_pd one cycle before csp_pd
      - seq_failures row (78 failed checks)
@@ -303,6 +390,14 @@ gain within 0.09 dB.
 
 Crossings of the ranges
 -----------------------
+
+The runs of this section were made on the circuit before its last
+revision (unit resistors, the servoed CS reference, low-Vt switches, the
+redrawn core, M_CG at 60 um) and have not been repeated on it. On this
+revision the crossings are judged by rows only where the configuration
+names them: the tail margin, start-up, loop margin and step at ss,
+1.62 V, -40 C with low passives, and nominal balance at -40, 27 and 85 C
+at every corner.
 
 Outside CI, every bench (op, ac, noise, loop, step, startup, balance,
 iip3, power, pdown, wake and func) was run once on the extracted core at
@@ -382,9 +477,11 @@ CS gates pushed by RFIN at wake-up
    PMOS alone, which is off at ss, -40 C once OUTN falls below about
    1 V, and OUTN fell to 4 mV while the NMOS came up first; it is now a
    transmission gate. Last, RFIN rises 0.37 V while the DC block charges,
-   and C_CN couples that into the NMOS gate. S_BN cannot hold the gate,
-   because an NMOS switch at 0.84 V with its gate at 1.62 V is off at ss
-   and -40 C, whatever its width (40 um and a 1.5 kohm R_BN were tried).
+   and C_CN couples that into the NMOS gate. S_BN, then a standard-Vt
+   NMOS, could not hold the gate, because at 0.84 V with its gate at
+   1.62 V it is off at ss and -40 C, whatever its width (40 um and a
+   1.5 kohm R_BN were tried). S_BN is now a low-Vt transmission gate
+   (below), which still cannot hold a gate that RFIN pushes.
    The sequencer now keeps the CS lines down for three cycles while RFIN
    settles, and the gates then rise from below, where S_BN conducts. The
    worst overshoot was then about 1%, with READY 42 ns after settling at
@@ -548,3 +645,80 @@ Complex vectors and printed digits in records
    wrdata and print keep about nine digits, too few for the nanovolt
    differences between 1.2 V nodes in the op and startup figures, so
    those decks set numdgt to 12.
+
+READY before settling at ss_cold, from S_BN
+   With the servoed CS reference, the wake bench at ss_cold read a READY
+   margin of -12.5 ns for PD released just before a CLK edge: READY came
+   220.8 ns after release, and the PMOS CS current entered its 3% band at
+   233.3 ns. GN lagged VBN by 3 mV at the trim hand-over, because VBN was
+   still settling from the servo and the standard-Vt S_BN, with no
+   overdrive at 0.84 V, charged GN with a time constant near 22 ns. OUTN
+   was then 40 mV above VCSR, and the trim (R_F C_F = 100 ns) pulled it
+   there over some 300 ns, dragging the CS current through the pair's
+   output conductance. A low-Vt NMOS gave 40.6 and 53.2 ns of margin, but
+   the op bench read its overdrive in the charge state at -34 mV at
+   ss_cold, so it held by a subthreshold current. S_BN is now a low-Vt
+   transmission gate (4 um NMOS, 4 by 0.35 um PMOS, whose channel charges
+   cancel in part): 0.13 V of overdrive at ss_cold, 0.11 V with mismatch,
+   held by the row s_bn_overdrive, and 39.2 and 56.1 ns of READY margin.
+
+R_CS far from the CS drains
+   The first drawing for the unit-resistor netlist put the resistor array
+   in one row with the CS pair beside it, so R_CS met the CS drains 55 um
+   away through 9.5 ohm of wire, which is 8% of R_CS and moved the CS
+   gain. The floorplan went to two rows, the CS pair right under R_CS.
+
+C_TRIM's plate shorted to its stack
+   The first C_TRIM top-plate connection placed its via stack from the
+   nominal capacitor size, and the stack shorted OUTN to the plate below
+   it. The plate edges are now taken from the generator's own geometry.
+
+MIM spacing
+   The DRC flagged capm.11 and capm.2b_a between neighbouring MIMs; the
+   gaps are now 1.5 and 1.3 um.
+
+Metal1 area at S_OUT's PMOS gate
+   S_OUT's PMOS gate contact left metal1 under the minimum area; a bar at
+   the bottom of the gate now meets it.
+
+Wide metal2 near M_CG
+   A VSS metal2 line beside M_CG broke the wide-metal2 spacing rule; it
+   is now 0.24 um wide.
+
+C_TRIM onto the RFIN riser
+   A trial of the CS pair at L = 0.3 um widened the CS row and pushed
+   C_TRIM under the RFIN riser. M_CG is now placed after the CS row, from
+   C_TRIM's right edge, so the riser keeps clear at any CS size.
+
+Kick from a wide S_G
+   At 20 and 40 um, the channel charge that S_G's PMOS draws as the trim
+   takes over stepped S down about 50 mV at ff_hot, and the wake took
+   320 ns. At 5 and 10 um the step stays within 5 mV at every corner, and
+   S_G's pole with the follower gate stays above 500 MHz.
+
+OTA input pair in triode at ff_hot
+   A low-Vt input pair, tried first for the tail margin at ss_cold, put
+   the pair in triode at ff_hot. The pair is standard-Vt behind a deeper
+   level shift (6 by 6 um followers), with a wide tail of 75 to 105 mV
+   VDSAT, which leaves 0.134 V of tail margin at ss_cold.
+
+OTA offset from its mirror
+   With the mirror M3 and M4 at L = 2 um, VBP's distance of up to 0.42 V
+   from NDIO turned into 11 mV of offset on OUTN at ff_hot through the
+   mirror's output conductance; at L = 8 um it is 6 mV.
+
+Op bench lost its level after the AC point
+   The op bench kept the VDDD level in a vector, which belongs to the
+   operating-point plot and was gone once the AC point made a new plot,
+   so the charge-state alters read nothing. It is now a control variable.
+
+Nominal gain imbalance at ff and cold
+   With M_CG at 75 um the nominal gain imbalance read 2.0 dB at ff,
+   1.98 V, -40 C with low passives (schematic): the CG gain rose faster at
+   cold than the CS gain, whose load is R_CS in parallel with the CS
+   pair's own output resistance (139 ohm at tt against R_CS's 124 ohm).
+   M_CG at 60 um, with its three replicas scaled alike, runs at more
+   overdrive, and the worst reads 0.95 dB on the extracted core. The
+   plan's 0.5 dB stays open there; the attempts are in the row
+   balance_gain_nominal_goal.
+

@@ -6,7 +6,9 @@ first review (R1 to R8) was worked by hand before any circuit existed, and
 the plan was changed for every finding. The second (C1 to C3) came after
 the first circuit, and each case was then run on it where a bench could
 show it. The table gives the case as found, what was done and which bench
-or row now covers it.
+or row now covers it. The findings on the drawn core and on the revised
+plan that this revision of the circuit and layout answers (D1 to D5, G4)
+have their own table below.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +73,10 @@ or row now covers it.
        capacitors, and the 40 uA OTA slewed for at least 88 ns.
      - blocks wake_overshoot
      - S_BN and S_BP short the gate resistors while charging and the OTA
-       output is preset to VBP0. At ss, -40 C an NMOS switch at 0.84 V is
-       off, so the sequencer also holds the CS lines down for three cycles
-       while RFIN settles (see the design notes). The worst overshoot is
-       about 1%.
+       output is preset to VBP0. The switches cannot hold a gate that RFIN
+       pushes past its line, so the sequencer also holds the CS lines down
+       for three cycles while RFIN settles (see the design notes). The
+       worst overshoot is about 3% (wake bench, ff_hot).
      - wake bench, NMOS and PMOS overshoot printed apart
    * - R8
      - READY could rise 40 ns before the output settled while the wake row
@@ -222,3 +224,109 @@ switch hands the OTA input from the replica to S one cycle before READY
      - iip3 bench, and the pair of runs in the design notes; the model
        bench takes its third-order term from -30 dBm tones on the same
        record
+
+The drawn core and the revised plan
+-----------------------------------
+
+The review of the drawn core found mechanisms that held only by the margin
+of the day at the slow corner (D1 to D5), and the review of the revised
+plan found that nominal balance at every corner could not be reached with
+resistor units and C_TRIM alone (G4). The figures below are from single
+bench runs on the extracted core with lna_bias and lna_cmfb as schematics
+(``signoff sim signoff/iris_lna.toml BENCH``, op and balance at the five
+corners, wake at ss_cold and ff_hot); the whole CI run that judges every
+row at every corner is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The OTA tail was in triode at the slow corners (|VDS| - VDSAT of
+       -42 mV at ss_cold, -26 mV at ss_hot).
+     - loop gain and slew depend on VDDA
+     - A standard-Vt input pair behind a deeper level shift and a wider
+       tail of lower VDSAT (a low-Vt pair put the pair in triode at
+       ff_hot). The op bench reads 0.134 V at ss_cold, 0.118 V with
+       mismatch there, and 0.095 V at ss, 1.62 V, -40 C with low
+       passives.
+     - op bench, rows tail_margin (every corner), tail_margin_mismatch
+       (20 samples, every corner) and tail_margin_ss_cold_res_low
+       (at least 50 mV each)
+   * - D2
+     - The mid-rail transmission gates S_OUT, S_G, S_F and S_R were off at
+       ss_cold (S_G 3.6 kohm against 0.21 kohm at tt).
+     - S_G in the loop path, S_OUT does not tie
+     - All four are low-Vt transmission gates. The op bench prints each
+       switch's better overdrive and its on-resistance in its conducting
+       state: at ss_cold the overdrives read 0.29 to 0.31 V and the
+       on-resistances 1.9 to 2.0 times tt's. S_BN, which the finding did
+       not name, became a low-Vt transmission gate too (see the design
+       notes): its PMOS carries it at ss_cold with 0.13 V of overdrive,
+       and its on-resistance there is 12 times tt's, which its row does
+       not bound.
+     - op bench, rows s_g_overdrive, s_out_overdrive, s_f_overdrive,
+       s_r_overdrive and s_bn_overdrive (at least 0.1 V, every corner and
+       with 20 mismatch samples), s_g_ron, s_out_ron, s_f_ron and s_r_ron
+       (three times tt's figure, every corner); wake bench, row
+       ready_margin
+   * - D3
+     - The CS current came from a mirror at unequal VDS: 3.6 mA at ss_cold
+       to 6.2 mA at ff_hot against 4.6 mA at tt.
+     - 21 mW at ff, 1.98 V, -40 C
+     - lna_bias servoes VBN so that a 1/20 copy of M_CSN, its drain held
+       at the OUTP level, carries a current set in R_CG units from a
+       CG-stage copy, so I_CS = 3.18 I_CG from unit ratios. I_CS reads
+       4.03 to 5.27 mA against 4.63 mA at tt, and I_CS/I_CG 3.14 to 3.25
+       against 3.19. Active power is printed at every corner (12.95 to
+       20.14 mW); the power row stays at tt, as the specification states
+       it.
+     - op bench, rows ics (tt figure within 15%) and cs_cg_ratio (within
+       10%), every corner
+   * - D4
+     - R_CG, R_CS and R_SRC were single segments, so contact resistance
+       set the balance ratio.
+     - balance ratio set by contact resistance
+     - R_CG, R_CS, R_SRC, the replicas' resistors, the VBCG string and the
+       CS reference are all one unit, res_high_po_5p73 at l = 0.9 um, in
+       series and parallel, drawn as one interleaved array between
+       dummies in the core. The balance bench prints nominal balance with
+       each path's gain and phase.
+     - balance bench, rows balance_gain_nominal and balance_phase_nominal
+       (below, G4)
+   * - D5
+     - Source taps and tracks were three to five times over the kit's DC
+       current rules, RFIN, OUTP and OUTN ran side by side 0.6 um apart,
+       and OUTN ran 250 um to C_TRIM.
+     - electromigration, coupling
+     - Via arrays and widths sized from the kit's rules with each path's
+       current beside it in the layout script; a VSS line between every
+       pair of RF nets; C_TRIM beside the OUTN devices, resized to 470 fF
+       on the extracted balance; room for the gain-step network. The
+       design notes give each DC path's series resistance and the
+       coupling before and after.
+     - lna_core configuration (DRC, LVS, the planted layout fault); the
+       design notes' path table; balance bench on the extracted core
+   * - G4
+     - Nominal balance at every corner failed (0.69 dB and 7.0 degrees at
+       ff_cold), and units and C_TRIM could not reach it.
+     - a planned row could not be met
+     - The CS pair's output resistance is 1.1 times R_CS at tt (139 ohm
+       from its gds in a schematic op run), not four times: a longer CS
+       pair lowered its gm at ff more than it raised its output
+       resistance. OUTN's pole is instead a scaled copy of OUTP's through
+       C_TRIM, I_CS/I_CG holds within 10%, and M_CG went from 75 to 60 um
+       so that its gm follows temperature as the CS pair's does. Nominal
+       balance reads at most 0.95 dB and 2.95 degrees at -40, 27 and 85 C
+       at every corner, and at most 0.35 dB at the five corners
+       themselves. The plan's 0.5 dB is missed at ff, 1.98 V with low
+       passives at -40 C (0.95 dB) and 27 C (0.61 dB), and stays open
+       with four recorded attempts.
+     - balance bench, rows balance_gain_nominal (at most 1.0 dB),
+       balance_phase_nominal (at most 5 degrees) and
+       balance_gain_nominal_goal (0.5 dB, open list)

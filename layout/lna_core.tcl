@@ -1,7 +1,7 @@
 # lna_core layout, drawn with the kit's device generators
 
 # Sizes
-set cg_finger 7.5
+set cg_finger 6
 set cg_fingers 10
 set cs_length 0.15
 set csn_finger 12.5
@@ -18,7 +18,7 @@ set unit_width 5.73
 set unit_length 0.9
 set r_bn_length 20
 set r_bp_length 12
-set c_trim_side 11
+set c_trim_side 15
 set c_bg_unit 20
 set c_cn_unit 17.5
 set c_cp_unit 22.5
@@ -483,31 +483,33 @@ foreach track {VSS1 OUTP VSS2 OUTN VSS3 NCS} {
     lappend span($track) [expr {$room_left + $room_width}]
 }
 
-# Switches: S_BN, S_BPN, S_BPP
+# Switches: S_BN and S_BP, each an NMOS and a PMOS
 set y $cs_row
 set x [expr {$room_left + $room_width + 5}]
-foreach {name device source drain gate size} {
-    s_bn nfet_01v8 VBN GN TH bn
-    s_bpn nfet_01v8 VBP GP TH bp
-    s_bpp pfet_01v8 VBP GP THB bp
+foreach {name device length source drain gate size} {
+    s_bn nfet_01v8_lvt 0.15 VBN GN TH bn
+    s_bnp pfet_01v8_lvt 0.35 VBN GN THB bn
+    s_bpn nfet_01v8 0.15 VBP GP TH bp
+    s_bpp pfet_01v8 0.15 VBP GP THB bp
 } {
     set switch_width [set ${size}_switch_width]
     set half [expr {$switch_width / 2.0}]
-    if {$device eq "nfet_01v8"} {
+    if {[string match nfet* $device]} {
         set contact 0.16
-        put $name $device $x $y w $switch_width l 0.15 nf 1 guard 1 viagb 100
+        put $name $device $x $y w $switch_width l $length nf 1 guard 1 viagb 100
         rect m1 [expr {$x - 0.4}] [expr {$rail_high - 0.1}] [expr {$x + 0.4}] [expr {$y - $half - 0.8}]
     } else {
         set contact 0.205
-        put $name $device $x $y w $switch_width l 0.15 nf 1 guard 1 viagb 100
+        put $name $device $x $y w $switch_width l $length nf 1 guard 1 viagb 100
         rect m1 [expr {$x - 0.4}] [expr {$y - $half - 1.5}] [expr {$x + 2.8}] [expr {$y - $half - 0.8}]
         stack [expr {$x + 2.5}] [expr {$y - $half - 1.15}] 1 3
         drop VDDA [expr {$x + 2.5}] [expr {$y - $half - 1.15}]
     }
     rect m2 [expr {$x - 1.5}] [expr {$y - $half + 0.2}] [expr {$x + 0.4}] [expr {$y - 0.4}]
     rect m2 [expr {$x - 0.4}] [expr {$y + 0.4}] [expr {$x + 1.5}] [expr {$y + $half - 0.2}]
-    rect via1 [expr {$x - 0.37}] [expr {$y - $half + 0.3}] [expr {$x - 0.11}] [expr {$y - 0.5}]
-    rect via1 [expr {$x + 0.11}] [expr {$y + 0.5}] [expr {$x + 0.37}] [expr {$y + $half - 0.3}]
+    set shift [expr {($length - 0.15) / 2.0}]
+    rect via1 [expr {$x - 0.37 - $shift}] [expr {$y - $half + 0.3}] [expr {$x - 0.11 - $shift}] [expr {$y - 0.5}]
+    rect via1 [expr {$x + 0.11 + $shift}] [expr {$y + 0.5}] [expr {$x + 0.37 + $shift}] [expr {$y + $half - 0.3}]
     tap $source [expr {$x - 1.1}] [expr {$y - $half + 0.4}]
     tap $drain [expr {$x + 1.1}] [expr {$y + $half - 0.8}]
     rect m1 [expr {$x - 0.145}] [expr {$y - $half - $contact - 0.3}] [expr {$x + 0.145}] [expr {$y - $half - $contact}]

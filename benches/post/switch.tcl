@@ -3,14 +3,14 @@
 # Each gate is NAME NMOS PMOS, the devices' @-prefixes in the record, which
 # holds PREFIX[gds], PREFIX[vgs] and PREFIX[vth] for both. ngspice gives a
 # PMOS's vgs and vth with the sign turned, so VGS - VTH is the overdrive of
-# either device.
+# either device. A switch of one device gives - for the other.
 
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::main switch {
     set arguments $argv
     if {[llength $arguments] < 4 || ([llength $arguments] - 1) % 3 != 0} {
-        error "usage: switch.tcl FILE NAME NMOS PMOS \[NAME NMOS PMOS ...\]"
+        error "usage: switch.tcl FILE NAME NMOS PMOS \[NAME NMOS PMOS ...\], - for an absent device"
     }
     set record [wave::point [lindex $arguments 0]]
 
@@ -18,7 +18,16 @@ wave::main switch {
     foreach {name nmos pmos} [lrange $arguments 1 end] {
         set conductance 0.0
         set overdrives {}
+        set devices {}
         foreach device [list $nmos $pmos] {
+            if {$device ne "-"} {
+                lappend devices $device
+            }
+        }
+        if {[llength $devices] == 0} {
+            error "$name: no device"
+        }
+        foreach device $devices {
             set conductance [expr {$conductance + [wave::value $record $device\[gds\]]}]
             lappend overdrives [expr {[wave::value $record $device\[vgs\]] - [wave::value $record $device\[vth\]]}]
         }
