@@ -10,7 +10,7 @@
 * At 75 um the device ran at less overdrive than the CS pair, and its gm
 * rose faster at cold: the nominal gain imbalance reached 2.0 dB at ff,
 * -40 C with low passives, 1.0 dB at 60 um. 50 um gained nothing more
-* and cost noise (balance, ac and noise benches, schematic, this session).
+* and cost noise (balance, ac and noise benches on the schematic).
 XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10
 + ad={0.29*(60/2+3)} as={0.29*(60/2+3)} pd={6*0.58+12} ps={6*0.58+12}
 * Every resistor whose ratio sets the bias or the balance is built from one

@@ -25,12 +25,14 @@ Every figure below names the run that made it and its source:
   parameters that its bench took at the same corner from the extracted
   runs.
 
-Unless a row says otherwise, the figures come from one whole CI run of
-commit 43f6fcf (``bash .ci/run`` on a clean clone with an empty HOME,
-12 min 34 s, SIGNOFF PASS on both configurations), read from its
-build/signoff/iris_lna/spec/values.csv and its run folders. The model's
-sweeps come from ``make sweeps`` on the same commit, whose model bench
-runs gave the same figures as CI's to the printed digits.
+Unless a row says otherwise, the figures come from one
+``signoff run signoff/iris_lna.toml`` of commit 0229e6b in the working
+tree (10 min 58 s), read from its build/signoff/iris_lna/spec/values.csv
+and its run folders. Every row of that run is met but the plan's 0.5 dB
+goal for nominal balance, which stands open; the README gives the run's
+verdict and the faults. The model's sweeps (linearity, below) come from
+``make sweeps`` on commit 43f6fcf, before this revision of the core and
+bias, and were not run again.
 
 The corners are those of the specification: tt at 1.8 V and 27 C; ss at
 1.62 V, -40 C with resistors and capacitors high (ss_cold) and at 85 C with
@@ -153,51 +155,51 @@ the specification's limit, a limit of the project's own (own) or none.
      - Limit
      - Source, bench
    * - Gain, RFIN pin to differential output, lowest from 0.4 to 2.0 GHz
-     - 15.80
-     - 16.91
-     - 19.32
+     - 15.67
+     - 16.49
+     - 18.38
      - dB
      - at least 12
      - extracted, ac
    * - Gain at 1 GHz
-     - 17.47
-     - 18.47
-     - 20.60
+     - 17.04
+     - 18.26
+     - 19.87
      - dB
      -
      - extracted, ac
    * - Gain at 1 GHz, -30 dBm tone, after wake-up
-     - 17.46
-     - 18.46
-     - 20.60
+     - 17.04
+     - 18.25
+     - 19.86
      - dB
      - at least 12
      - extracted, func (whole macro)
    * - Lowest gain from 0.4 to 2.0 GHz with mismatch
-     - 15.41
+     - 15.37
      -
-     - 19.49
+     - 18.50
      - dB
      - at least 12
      - extracted, ac, 100 samples
    * - S11 through the bond wire, highest from 0.4 to 2.0 GHz
-     - -10.59
-     - -9.73
-     - -8.64
+     - -10.99
+     - -10.21
+     - -9.14
      - dB
      - at most -7
      - extracted, ac
    * - Noise figure at 1 GHz
-     - 2.20
-     - 3.22
-     - 4.25
+     - 2.37
+     - 3.37
+     - 4.33
      - dB
      - at most 5 (3.5 at tt, stretch)
      - extracted, noise (.noise)
    * - IIP3, tones at 1.0 and 1.1 GHz
-     - +4.00
-     - +7.23
-     - +7.23
+     - +4.18
+     - +7.74
+     - +7.74
      - dBm
      - at least -12
      - extracted, iip3
@@ -207,32 +209,32 @@ the specification's limit, a limit of the project's own (own) or none.
      - +6.79
      - dBm
      -
-     - model, make sweeps
+     - model, make sweeps of commit 43f6fcf (before this revision)
    * - Input 1 dB compression at 1 GHz
      - -9.40
      - -8.58
      - -8.44
      - dBm
      -
-     - model, make sweeps
+     - model, make sweeps of commit 43f6fcf (before this revision)
    * - Supply power, both pins, active, 1.8 V, 27 C
      -
-     - 15.47
+     - 16.23
      -
      - mW
      - at most 18
-     - extracted, power (VDDA 8.59 mA, VDDD 0.72 uA)
+     - extracted, power (VDDA 9.01 mA, VDDD 0.72 uA)
    * - Supply power, as above
      -
-     - 15.47
+     - 16.23
      -
      - mW
      - at most 18
-     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on this revision's circuits
+     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on commit 0229e6b
    * - Supply current in power-down, both pins, 1.98 V, 85 C, CLK running
-     - 0.40
-     - 0.50
-     - 1.17
+     - 0.42
+     - 0.62
+     - 1.99
      - uA
      - at most 5
      - extracted, pdown (routed sequencer as kit transistors)
@@ -251,37 +253,107 @@ the specification's limit, a limit of the project's own (own) or none.
      - at most 300
      - extracted, wake (PD just after and just before a CLK edge)
    * - Settling ahead of READY
-     - 14.7
-     - 49.0
-     - 55.1
+     - 19.7
+     - 47.3
+     - 56.1
      - ns
      - at least 0 (own)
      - extracted, wake
    * - CS current overshoot during wake-up
-     - 0.06
-     - 0.78
-     - 1.10
+     - 1.85
+     - 2.33
+     - 3.03
      - %
      - at most 10
      - extracted, wake
    * - Output common-mode error after a supply ramp
-     - 0.90
-     - 2.05
-     - 6.20
+     - 0.83
+     - 0.83
+     - 6.36
      - mV
      - at most 20
      - extracted, startup
    * - Largest offset of OUTP or OUTN from the common-mode target with mismatch
-     - 0.19
+     - 0.28
      -
-     - 13.58
+     - 15.11
      - mV
      - at most 20 (own)
      - extracted, op, 100 samples
+   * - Active power, both pins, from the operating point
+     - 12.95
+     - 16.32
+     - 20.14
+     - mW
+     -
+     - extracted, op
+   * - CS current I_CS
+     - 4.03
+     - 4.63
+     - 5.27
+     - mA
+     - tt's within 15% (own)
+     - extracted, op
+   * - I_CS over the CG current I_CG
+     - 3.14
+     - 3.19
+     - 3.25
+     -
+     - tt's within 10% (own)
+     - extracted, op
+   * - OTA tail \|VDS\| above VDSAT
+     - 134
+     - 265
+     - 390
+     - mV
+     - at least 50 (own)
+     - extracted, op; 117 mV with mismatch, 95 mV at ss, 1.62 V, -40 C, low passives
+   * - Lowest overdrive of S_OUT, S_G, S_F and S_R, each at its working level
+     - 0.286
+     - 0.702
+     - 1.156
+     - V
+     - at least 0.1 (own)
+     - extracted, op; 0.230 V with mismatch
+   * - S_G on-resistance
+     - 416
+     - 691
+     - 1387
+     - ohm
+     - at most 2078 (own)
+     - extracted, op
+   * - S_R on-resistance
+     - 1127
+     - 1823
+     - 3651
+     - ohm
+     - at most 5488 (own)
+     - extracted, op
+   * - S_BN overdrive at the VBN level
+     - 0.129
+     - 0.328
+     - 0.688
+     - V
+     - at least 0.1 (own)
+     - extracted, op; 0.108 V with mismatch
+   * - Output gain imbalance at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
+     - 0.00
+     - 0.04
+     - 0.95
+     - dB
+     - at most 1.0 (own); the plan's 0.5 is open
+     - extracted, balance
+   * - Output phase error at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
+     - 0.15
+     - 0.15
+     - 2.95
+     - deg
+     - at most 5 (own)
+     - extracted, balance
    * - Replica-bias loop phase margin
-     - 74.3
-     - 94.5
-     - 108.8
+     - 86.5
+     - 94.0
+     - 94.4
      - deg
      - at least 45
      - extracted, loop
@@ -293,16 +365,16 @@ the specification's limit, a limit of the project's own (own) or none.
      - at most 0.5 (stretch)
      - extracted, balance, 20 samples
    * - Output phase error at 1 GHz, mismatch, untrimmed, tt
-     - 3.09
+     - 0.09
      -
-     - 4.27
+     - 0.97
      - deg
      - at most 5 (stretch)
      - extracted, balance, 20 samples
    * - Model gain at 1 GHz against the transistors
-     - 0.005
-     - 0.005
-     - 0.007
+     - 0.004
+     - 0.004
+     - 0.006
      - dB
      - at most 0.5
      - model and extracted, model
@@ -339,7 +411,7 @@ Curves
 Gain from the RFIN pin to the differential output, S11 through the bond
 wire and the noise figure against a 290 K source, over the band at the five
 corners (extracted; gain and S11 from the ac bench, noise figure from the
-model bench's .noise points, both of the CI run of commit 43f6fcf):
+model bench's .noise points, both of the run of commit 0229e6b):
 
 .. image:: band.png
 
@@ -350,11 +422,11 @@ below):
 .. image:: linearity.png
 
 Wake-up at tt on the whole macro (extracted core, sequencer in d_cosim,
-wake bench of the CI run of commit 43f6fcf). PD falls at 30.45 ns, just after a CLK edge:
+wake bench of the run of commit 0229e6b). PD falls at 30.45 ns, just after a CLK edge:
 
 .. image:: wake.png
 
-The drawn core, 290 by 179 um:
+The drawn core, 201.2 by 236.9 um:
 
 .. image:: lna_core.png
 
@@ -491,5 +563,8 @@ Verification status
   and the buffers only.
 - Noise figures come from .noise. No transient noise was run.
 - The runs at crossings of the supply, temperature and process ranges
-  that the corners do not hold were made on the previous revision, whose
-  analog circuits are the same. The design notes give their results.
+  that the corners do not hold were made on an earlier revision of the
+  circuits and were not repeated on this one. The design notes give their
+  results; on this revision rows judge the tail margin, start-up, loop
+  and step at ss, 1.62 V, -40 C with low passives, and nominal balance at
+  -40, 27 and 85 C at every corner.

@@ -366,13 +366,15 @@ project, and each must turn a passing row into a failing one.
    * - ota_inputs_swapped
      - the OTA's inputs swapped in lna_cmfb, so the loop feeds back with
        the wrong sign
-     - startup row (1210 mV at tt)
+     - startup row (873 to 1261 mV over the corners in the fault run of
+       ``signoff run signoff/iris_lna.toml --only faults``)
    * - vbn_copy_narrow
      - the copy of M_CSN that the VBN servo holds drawn 1.25 um wide in
        place of 12.5 um
-     - ics row (48 mA at tt on the schematic, 110 mW; the gain row
-       still holds, 14.6 dB at ff_hot, so this fault moved from the gain
-       row to the ics row when the servo replaced the mirror)
+     - ics row (40.5 to 58.4 mA over the corners in the same run). On the
+       schematic the gain row still held (14.6 dB at ff_hot), so the
+       fault moved from the gain row to the ics row when the servo
+       replaced the mirror.
    * - cs_lines_swapped
      - the sequencer releases csn_pd one cycle before csp_pd
      - seq_failures row (78 failed checks)

@@ -25,7 +25,7 @@ from power-down and raises READY.
           VSS
 
   lna_cmfb: CG replica (VCMT), CS replica (VCSR) and OUTN through R_F, C_F -> OTA -> VBP
-  lna_bias: IREF mirrors for VBCG, VBN, VBP0 and the OTA tail, power-down clamps
+  lna_bias: IREF, VBCG from a CG copy, VBN servoed on a 1/20 M_CSN copy, VBP0, OTA tail, clamps
   lna_seq:  PD, CLK, RST_N -> kit clock gate -> synchroniser and step counter
             -> bias_pd, csp_pd, csn_pd, fc, tie, trim_hold, READY
 ```
@@ -33,58 +33,74 @@ from power-down and raises READY.
 ## Results
 
 lna_core is drawn in Magic and every bench simulates its extracted netlist (capacitance only).
-lna_bias and lna_cmfb are still schematics with estimated wire loads between the blocks. The
-figures below come from one whole CI run of commit 43f6fcf (`bash .ci/run` on a clean clone, 12 min
-34 s), at the five corners of the specification (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V
-with -40 C and 85 C, with resistors and capacitors high when cold and low when hot). Worst is the
-worst corner's value, and mismatch rows take 20 fixed-seed samples at each corner. `make check`
-writes that run's report to build/signoff/iris_lna/report.json and its table to
-build/signoff/iris_lna/spec/table.md. `doc/datasheet.rst` gives minimum, typical and maximum for
-each figure, the model's sweeps and the curves.
+lna_bias and lna_cmfb are still schematics with estimated wire loads between the blocks, which is
+why signoff's table says "met on the schematic" for every row. The figures below come from one
+`signoff run signoff/iris_lna.toml` of commit 0229e6b in the working tree (10 min 58 s), at the five
+corners of the specification (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and
+85 C, with resistors and capacitors high when cold and low when hot). The next commit changed one planted-fault
+patch, one comment in lna_core and the documents only. Worst is the worst corner's value, and mismatch rows
+take 20 fixed-seed samples at each corner. `make check` writes the run's report to
+build/signoff/iris_lna/report.json and its table to build/signoff/iris_lna/spec/table.md.
+`doc/datasheet.rst` gives minimum, typical and maximum for each figure, the model's sweeps and the
+curves.
 
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.8 dB | ss_hot | ac | extracted core |
-| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -8.6 dB | ff_cold | ac | extracted core |
-| Noise figure at 1 GHz | at most 5 dB | 4.25 dB | ss_hot | noise | extracted core |
-| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.22 dB | tt | noise | extracted core |
-| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +4.0 dBm | ff_cold | iip3 | extracted core |
-| Supply power, both pins, active | at most 18 mW | 15.47 mW | tt | power | extracted core |
-| Supply power, both pins, active | at most 18 mW | 15.47 mW | tt | power | schematic, `signoff sim ... power --corner tt --schematic` |
-| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 1.17 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
+| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.7 dB | ss_hot | ac | extracted core |
+| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -9.1 dB | ff_cold | ac | extracted core |
+| Noise figure at 1 GHz | at most 5 dB | 4.33 dB | ss_hot | noise | extracted core |
+| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.37 dB | tt | noise | extracted core |
+| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +4.2 dBm | ff_cold | iip3 | extracted core |
+| Supply power, both pins, active | at most 18 mW | 16.23 mW | tt | power | extracted core |
+| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 1.99 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
 | Edges of the gated clock in power-down (project row) | at most 0 | 0 | every corner | pdown | routed sequencer as kit transistors |
 | Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake | extracted core |
-| CS current overshoot during wake-up | at most 10% | 1.1% | ss_hot | wake | extracted core |
-| READY after settling (project row) | at least 0 ns | 14.7 ns | ss_cold | wake | extracted core |
-| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 17.5 dB | ss_hot | func | extracted core |
-| Replica-bias loop phase margin | at least 45 deg | 74 deg | ss_cold | loop | extracted core |
-| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 0.41% | ss_hot | step | extracted core |
-| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.2 mV | ff_hot | startup | extracted core |
+| CS current overshoot during wake-up | at most 10% | 3.0% | ff_hot | wake | extracted core |
+| READY after settling (project row) | at least 0 ns | 19.7 ns | ff_cold | wake | extracted core |
+| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 17.0 dB | ff_hot | func | extracted core |
+| Replica-bias loop phase margin | at least 45 deg | 86.5 deg | ss_cold | loop | extracted core |
+| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 0.70% | ss_hot | step | extracted core |
+| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.4 mV | ff_hot | startup | extracted core |
 | Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.23 dB | tt | balance | extracted core |
-| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 4.3 deg | tt | balance | extracted core |
-| M_CSP headroom with mismatch (project row) | at least 0 V | 0.16 V | ss_hot | op | extracted core |
-| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 13.6 mV | ff_cold | op | extracted core |
-| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.007 dB | ff_cold | model | model, and extracted core |
+| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 0.97 deg | tt | balance | extracted core |
+| Gain imbalance at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 1.0 dB | 0.95 dB | ff, -40 C | balance | extracted core |
+| Phase error at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 5 deg | 2.95 deg | ss, 85 C, high passives | balance | extracted core |
+| The plan's 0.5 dB goal for the nominal gain imbalance (project row, open) | at most 0.5 dB | 0.95 dB | ff, -40 C | balance | extracted core |
+| OTA tail \|VDS\| above VDSAT (project row) | at least 50 mV | 134 mV; 117 mV with mismatch; 95 mV at ss, -40 C, low passives | ss_cold | op | extracted core |
+| Mid-rail switch overdrive, S_OUT, S_G, S_F, S_R (project rows) | at least 0.1 V | 0.286 V; 0.230 V with mismatch | ss_cold | op | extracted core |
+| Mid-rail switch on-resistance against tt (project rows) | at most 3 times tt | 2.0 times (S_G 1387 ohm, S_R 3651 ohm) | ss_cold | op | extracted core |
+| S_BN overdrive at VBN (project row) | at least 0.1 V | 0.129 V; 0.108 V with mismatch | ss_cold | op | extracted core |
+| CS current, tt 4.63 mA (project row) | within 15% | 4.03 to 5.27 mA | ss_cold, ff_hot | op | extracted core |
+| CS over CG current, tt 3.19 (project row) | within 10% | 3.14 to 3.25 | ss_cold, ff_hot | op | extracted core |
+| M_CSP headroom with mismatch (project row) | at least 0 V | 0.18 V | ss_hot | op | extracted core |
+| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 15.1 mV | ff_hot | op | extracted core |
+| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.006 dB | ss_cold | model | model, and extracted core |
 | Sequencer testbench failures | 0 | 0 | | seq_tb | RTL in Icarus |
 | Unknown sequencer outputs after reset | 0 | 0 | | seq_tb | RTL in Icarus |
 | Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9.20 ns | slow | seq_flow | routed |
 | Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.17 ns | fast | seq_flow | routed |
 | Sequencer detailed-route violations | 0 | 0 | | seq_flow | routed |
 
-In power-down at ff and 85 C, 0.73 uA of the 1.17 uA is off-state leakage of the analog devices
-on VDDA, and 0.45 uA flows on VDDD through the routed sequencer, its clock gate and buffers. The
-verdict of that run is SIGNOFF PASS, with all four planted faults caught: the swapped OTA inputs
-(start-up row), a narrow VBN mirror (gain row), swapped CS line steps in the sequencer (its
-testbench) and, in the core's own configuration, a missing via on M_CG's drain (LVS). The open list,
-`signoff/pending`, is empty, and CI prints it.
+Active power at the five corners, from the same run's op bench, is 16.32 mW at tt, 12.95 at
+ss_cold, 14.22 at ss_hot, 18.49 at ff_cold and 20.14 at ff_hot (both pins, extracted core); the
+specification states its power limit at tt. On the schematic (`signoff sim signoff/iris_lna.toml
+power --corner tt --schematic` on commit 0229e6b) the power row reads 16.23 mW, as extracted. In power-down at ff and 85 C, 1.55 uA of the 1.99 uA flows on VDDA and 0.45 uA on VDDD
+through the routed sequencer, its clock gate and buffers. That run ended SIGNOFF FAIL: its spec
+check was OPEN, every row met but the plan's 0.5 dB balance goal, which stands in `signoff/pending`
+with its four recorded attempts (the design review, G4, says what limits it), and its faults check
+failed, because the patch of the swapped OTA inputs no longer applied to the redesigned OTA. The
+next commit redrew that patch, and `signoff run signoff/iris_lna.toml --only faults` on it catches
+all three planted faults: the swapped OTA inputs (start-up row, 1261 mV), a narrow copy of M_CSN
+under the VBN servo (ics row, 40 to 58 mA) and swapped CS line steps in the sequencer (its
+testbench); in the core's own configuration a missing via on M_CG's drain is caught by LVS. CI prints the open list.
 
-Outside CI, `make sweeps` (same commit) gives the model's lowest IIP3 over the band as +3.5 dBm at
-ff_cold and 0.45 GHz, and its input P1dB at 1 GHz as -9.4 to -8.4 dBm over the corners.
+`make sweeps` was not run on this revision; the model's sweeps in the datasheet are of commit
+43f6fcf.
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, of kind analog. Its run ends
-SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with
-netgen, the core's gain row at tt, ss_cold and ff_hot, and its planted layout fault caught. The core
-is 290 by 179 um (51,910 um2).
+The drawn core has its own configuration, `signoff/lna_core.toml`, of kind analog. Its run on this
+revision ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match with netgen, the core's gain row at tt, ss_cold and ff_hot, and its planted layout fault
+caught. The core is 201.2 by 236.9 um (47,665 um2).
 
 ![lna_core layout](doc/lna_core.png)
 
