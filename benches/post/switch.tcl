@@ -18,18 +18,15 @@ wave::main switch {
     foreach {name nmos pmos} [lrange $arguments 1 end] {
         set conductance 0.0
         set overdrives {}
-        set devices {}
         foreach device [list $nmos $pmos] {
-            if {$device ne "-"} {
-                lappend devices $device
+            if {$device eq "-"} {
+                continue
             }
-        }
-        if {[llength $devices] == 0} {
-            error "$name: no device"
-        }
-        foreach device $devices {
             set conductance [expr {$conductance + [wave::value $record $device\[gds\]]}]
             lappend overdrives [expr {[wave::value $record $device\[vgs\]] - [wave::value $record $device\[vth\]]}]
+        }
+        if {[llength $overdrives] == 0} {
+            error "$name: no device"
         }
         if {$conductance <= 0} {
             error "$name: channel conductance $conductance S is not positive"
