@@ -11,11 +11,11 @@ CORNER ?= tt
 SEQ_RTL := rtl/lna_seq_core.sv rtl/lna_seq.sv
 COSIM := build/seq/lna_seq_cosim.vvp
 
-.PHONY: all build flow layout tone sim sweeps plots test signoff check clean
+.PHONY: all build flow layout gates tone sim sweeps plots test signoff check clean
 
 all: build
 
-build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v layout flow
+build: $(COSIM) build/seq/lna_seq.vvp build/seq/lna_seq_synth.v layout gates flow
 
 # the sequencer core as ngspice runs it, through d_cosim
 $(COSIM): rtl/lna_seq_core.sv benches/cosim/lna_seq_cosim.sv
@@ -52,9 +52,20 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: layout/lna_core.tcl layout/gate.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl > magic.log 2>&1
+
+# Magic's netlist of the core with the RF devices' gate feeds that the layout script describes;
+# core_netlist="" has signoff extract give Magic's own rather than this one
+GATE_NETLIST := build/gate/lna_core.spice
+
+gates: $(GATE_NETLIST)
+
+$(GATE_NETLIST): build/layout/lna_core.gds layout/gate.tcl circuits/lna_core.spice $(CORE_CONFIG)
+	@rm -rf build/gate && mkdir -p build/gate
+	signoff extract -D core_netlist= --to build/gate/magic --out build/gate/extract $(CORE_CONFIG) lna_core
+	tclsh layout/gate.tcl add build/gate/magic/lna_core.spice build/layout/lna_core.feeds $@
 
 doc/lna_core.png: build/layout/lna_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 900 600

@@ -81,25 +81,40 @@ proc gate::fingers {device node count} {
     element $device fingers $node $count
 }
 
-# A bar fed at its centre from node feed, with taps finger contacts at pitch um along it;
-# the taps are nodes name.0 to name.(taps-1)
+# A bar fed at its centre from node feed, with taps finger contacts at pitch um along it
 proc gate::bar {device feed name taps pitch width {layer m1}} {
+    variable sheet
+    if {![string is integer -strict $taps] || $taps < 1 || $pitch <= 0 || $width <= 0} {
+        error "bar $name of $device: $taps taps at $pitch um, $width um wide"
+    }
+    if {![dict exists $sheet $layer] || $layer eq "poly"} {
+        error "bar $name of $device on $layer: not a metal layer"
+    }
+    element $device bar $feed $name $taps $pitch $width $layer
+}
+
+# A bar's wires from its feed out to each tap, and a finger from each tap, as {node node ohms};
+# the taps are nodes name.0 to name.(taps-1), the fingers' gates name.K.finger
+proc gate::bar_edges {feed name taps pitch width layer finger} {
     set middle [expr {($taps - 1) / 2.0}]
+    set segment [element_ohm wire $layer $pitch $width]
+    set edges {}
     for {set k 0} {$k < $taps} {incr k} {
-        fingers $device $name.$k 1
+        lappend edges [list $name.$k $name.$k.finger $finger]
         if {$k > 0 && $k - 1 >= $middle} {
-            wire $device $name.[expr {$k - 1}] $name.$k $layer $pitch $width
+            lappend edges [list $name.[expr {$k - 1}] $name.$k $segment]
         } elseif {$k + 1 <= $middle} {
-            wire $device $name.[expr {$k + 1}] $name.$k $layer $pitch $width
+            lappend edges [list $name.[expr {$k + 1}] $name.$k $segment]
         }
     }
     if {$taps % 2} {
-        wire $device $feed $name.[expr {int($middle)}] $layer [expr {$width / 2.0}] $width
+        lappend edges [list $feed $name.[expr {int($middle)}] [element_ohm wire $layer [expr {$width / 2.0}] $width]]
     } else {
         foreach k [list [expr {$taps / 2 - 1}] [expr {$taps / 2}]] {
-            wire $device $feed $name.$k $layer [expr {$pitch / 2.0}] $width
+            lappend edges [list $feed $name.$k [element_ohm wire $layer [expr {$pitch / 2.0}] $width]]
         }
     }
+    return $edges
 }
 
 proc gate::write {path} {
@@ -131,14 +146,16 @@ proc gate::read_feeds {text} {
         if {$line eq "" || [string match #* $line]} {
             continue
         }
-        set shape {device 6 wire 7 via 6 fingers 4}
+        # words of each kind, and which of them are numbers
+        set shape {device {6 {4 5}} wire {7 {5 6}} via {6 5} fingers {4 3} bar {7 {4 5 6}}}
         if {[catch {llength $line} count] || ![dict exists $shape [lindex $line 0]]
-                || $count != [dict get $shape [lindex $line 0]]} {
-            error "feed line $number is not a device, wire, via or fingers line: $line"
+                || ($count != [lindex [dict get $shape [lindex $line 0]] 0]
+                    && !([lindex $line 0] eq "bar" && $count == 8))} {
+            error "feed line $number is not a device, wire, via, bar or fingers line: $line"
         }
-        foreach value [lrange $line [dict get {device 4 wire 5 via 5 fingers 3} [lindex $line 0]] end] {
-            if {![string is double -strict $value]} {
-                error "feed line $number: $value is not a number"
+        foreach index [lindex [dict get $shape [lindex $line 0]] 1] {
+            if {![string is double -strict [lindex $line $index]]} {
+                error "feed line $number: [lindex $line $index] is not a number"
             }
         }
         if {[catch {[lindex $line 0] {*}[lrange $line 1 end]} message]} {
@@ -220,13 +237,15 @@ proc gate::tree_ohm {root edges leaves} {
     return $sum
 }
 
-# The resistors of one device's feed, {node node ohms}, with each finger contact as a leaf node
-# name.fK; and the list of those leaf nodes in order. Nodes other than the gate are local names.
-proc gate::feed_network {devices elements name} {
+# One device's feed as the wires and vias between its nodes, {node node ohms}, and its groups of
+# fingers, {node count ohms}: each bar's fingers, or those on one node, behind their first-order
+# equivalent, so that the group's gate resistance is exactly its share of the device's. Each bar
+# is checked as a tree with its fingers.
+proc gate::feed_groups {devices elements name} {
     lassign [dict get $devices $name] gate model width length
     set finger [finger_ohm $width $length]
     set edges {}
-    set leaves {}
+    set groups {}
     foreach element $elements {
         set rest [lassign $element device kind]
         if {$device ne $name} {
@@ -243,26 +262,34 @@ proc gate::feed_network {devices elements name} {
             }
             fingers {
                 lassign $rest node count
-                for {set k 0} {$k < $count} {incr k} {
-                    set leaf f[llength $leaves]
-                    lappend leaves $leaf
-                    lappend edges [list $node $leaf $finger]
+                lappend groups [list $node $count [expr {$finger / $count}]]
+            }
+            bar {
+                lassign $rest feed bar taps pitch bar_width layer
+                set bar_tree [bar_edges $feed $bar $taps $pitch $bar_width $layer $finger]
+                set weights {}
+                for {set k 0} {$k < $taps} {incr k} {
+                    dict set weights $bar.$k.finger 1.0
                 }
+                lappend groups [list $feed $taps [tree_ohm $feed $bar_tree $weights]]
             }
         }
     }
-    if {[llength $leaves] == 0} {
+    if {[llength $groups] == 0} {
         error "device $name has no fingers"
     }
-    return [list $edges $leaves]
+    return [list $edges $groups]
 }
 
 # A device's gate resistance from its feed description, every finger alike
 proc gate::device_ohm {devices elements name} {
-    lassign [feed_network $devices $elements $name] edges leaves
+    lassign [feed_groups $devices $elements $name] edges groups
     set weights {}
-    foreach leaf $leaves {
-        dict set weights $leaf 1.0
+    set index 0
+    foreach group $groups {
+        lassign $group node count ohms
+        lappend edges [list $node group[incr index] $ohms]
+        dict set weights group$index $count
     }
     return [tree_ohm [lindex [dict get $devices $name] 0] $edges $weights]
 }
@@ -275,17 +302,46 @@ proc gate::parameter {line key} {
     return $value
 }
 
-# Magic's netlist with each described device's feed: every finger of the device's model whose
-# gate is the device's gate net moves onto a leaf of the feed, in the order of the netlist
+# One device line for fingers in parallel: the first finger's terminals and size, widths and
+# junction geometry summed, each finger's drain and source sides taken as they face the first's
+proc gate::merge {name lines} {
+    set first [regexp -all -inline {\S+} [lindex $lines 0]]
+    lassign $first - drain gate source bulk model
+    set sums {w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0}
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] - d - s b
+        if {$b ne $bulk} {
+            error "fingers of one group on two bulk nets: $line"
+        }
+        if {$d eq $drain && $s eq $source} {
+            set sides {ad ad as as pd pd ps ps}
+        } elseif {$d eq $source && $s eq $drain} {
+            set sides {ad as as ad pd ps ps pd}
+        } else {
+            error "fingers of one group on other drain and source nets: $line"
+        }
+        foreach {key onto} $sides {
+            dict set sums $onto [expr {[dict get $sums $onto] + [parameter $line $key]}]
+        }
+        dict set sums w [expr {[dict get $sums w] + [parameter $line w]}]
+    }
+    return [format "%s %s %s %s %s %s w=%.6g l=%s nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+            $name $drain $gate $source $bulk $model [dict get $sums w] [parameter [lindex $lines 0] l] \
+            [llength $lines] [dict get $sums ad] [dict get $sums as] [dict get $sums pd] [dict get $sums ps]]
+}
+
+# Magic's netlist with each described device's feed. The device's fingers (its model, its gate
+# net) are taken in the netlist's order into its groups, each group one device line behind its
+# equivalent resistor, and the feed's wires and vias become resistors from the gate net.
 proc gate::add {netlist feeds} {
     lassign [read_feeds $feeds] devices elements
     set lines [split [string map {"\n+" " "} $netlist] \n]
     set added {}
     dict for {name value} $devices {
         lassign $value gate model width length
-        lassign [feed_network $devices $elements $name] edges leaves
-        set taken 0
-        set index 0
+        lassign [feed_groups $devices $elements $name] edges groups
+        set fingers {}
+        set kept {}
         foreach line $lines {
             set words [regexp -all -inline {\S+} $line]
             if {[llength $words] > 5 && [string match {[Xx]*} [lindex $words 0]]
@@ -295,23 +351,30 @@ proc gate::add {netlist feeds} {
                 if {abs($finger_width - $width) > 0.01 * $width || abs($finger_length - $length) > 0.01 * $length} {
                     error "$name: netlist finger W = $finger_width, L = $finger_length, drawn W = $width, L = $length"
                 }
-                if {$taken >= [llength $leaves]} {
-                    error "$name: the netlist has more fingers of $model on $gate than the feed's [llength $leaves]"
-                }
-                set leaf [node $gate [lindex $leaves $taken]]
-                lset lines $index [join [lreplace $words 2 2 $leaf] " "]
-                incr taken
+                lappend fingers $line
+            } else {
+                lappend kept $line
             }
-            incr index
         }
-        if {$taken != [llength $leaves]} {
-            error "$name: the netlist has $taken fingers of $model on $gate, the feed [llength $leaves]"
+        set lines $kept
+        set needed [tcl::mathop::+ {*}[lmap group $groups {lindex $group 1}]]
+        if {[llength $fingers] != $needed} {
+            error "$name: the netlist has [llength $fingers] fingers of $model on $gate, the feed $needed"
         }
         set count 0
         foreach edge $edges {
             lassign $edge a b ohms
-            lappend added [format "Rg_%s_%d %s %s %.6g" $name [incr count] \
-                    [node $gate $a] [node $gate $b] $ohms]
+            lappend added [format "Rg_%s_%d %s %s %.6g" $name [incr count] [node $gate $a] [node $gate $b] $ohms]
+        }
+        set taken 0
+        set index 0
+        foreach group $groups {
+            lassign $group node size ohms
+            set leaf [node $gate group[incr index]]
+            lappend added [format "Rg_%s_%d %s %s %.6g" $name [incr count] [node $gate $node] $leaf $ohms]
+            set merged [merge Xg_${name}_$index [lrange $fingers $taken [expr {$taken + $size - 1}]]]
+            lappend added [join [lreplace [regexp -all -inline {\S+} $merged] 2 2 $leaf] " "]
+            incr taken $size
         }
     }
     set ends [lsearch -all -regexp $lines {^\s*\.ends}]
@@ -324,7 +387,10 @@ proc gate::add {netlist feeds} {
 
 # Netlist name of a feed node: the gate net itself, or a name under it
 proc gate::node {gate node} {
-    expr {$node eq $gate ? $gate : "${gate}__$node"}
+    if {$node eq $gate} {
+        return $gate
+    }
+    return ${gate}__[regsub -all {[^A-Za-z0-9_]} $node _]
 }
 
 # The feeds' resistors of a netlist, by device: {device {{node node ohms} ...}}
