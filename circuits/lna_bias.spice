@@ -36,12 +36,12 @@ XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.
 XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBCG: 1/10 copy of M_CG over twenty R_SRC units
+* VBCG: 1/10 copy of M_CG, three of its 2 um fingers, over twenty R_SRC units
 * 3.2:1 rather than 3:1: with 0.6 V across it against the diode's 1.2 V,
 * this mirror gives 0.87 of its size ratio at tt. 147 uA here gives the core
 * 1.46 mA.
 XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS3 NS2 NS3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -67,7 +67,7 @@ XRS20 NS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * A second 1/10 copy of M_CG, with ten times R_CG above it (35 units) and
 * R_SRC below, carries I_CG/10 at the core's VDS, so LEVEL follows OUTP and
 * with it the OUTN level that the loop holds.
-XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XRLD1 VDDA NLD1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLD2 NLD1 NLD2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLD3 NLD2 NLD3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -124,14 +124,15 @@ XRLS18 NLS17 NLS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLS19 NLS18 NLS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRLS20 NLS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
-* VBN: 1/20 copy of M_CSN, one of its 12.5 um fingers, with its drain held at
+* VBN: 1/20 copy of M_CSN, six of its 2 um fingers, with its drain held at
 * the OUTP level
 * The servo sets VBN so that SENSE equals LEVEL. The copy then runs at the
 * core's VDS and carries (VDDA - LEVEL)/22 units, which is 35/22 of I_CG/10,
 * so I_CS = 3.18 I_CG from unit ratios alone, whatever the mirror's VDS
 * dependence at L = 0.15 um. 22 rather than 23 units centres the gain
 * balance at tt, each unit moving it by about 0.13 dB and 0.5 mW.
-XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
++ ad=1.74 as=2.32 pd=7.74 ps=10.32
 XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX2 NX1 NX2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX3 NX2 NX3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -211,8 +212,8 @@ XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
 XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
 + ad=10.15 as=15.23 pd=36.16 ps=54.24
-XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6
-+ ad=13.05 as=17.4 pd=46.74 ps=62.32
+XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=45
++ ad=13.34 as=13.34 pd=59.34 ps=59.34
 
 * VTAIL: own diode, keeps pin noise off the OTA tails, 50 uA
 XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

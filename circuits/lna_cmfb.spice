@@ -5,8 +5,8 @@
 * CG replica, 1/5 of the core
 * its drain VCMT is the DC level of OUTP and only feeds the OTA gate
 * 1/5 rather than 1/10, for a smaller share of the OUTN offset
-XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=13.16
+XMCGR VCMT VBCG NRS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
++ ad=1.74 as=2.32 pd=7.74 ps=10.32
 * Both resistors are five times the core's, from its unit (res_high_po_5p73
 * at l = 0.9), so that contact and body keep the core's ratio at every corner.
 * drain, 17.5 units
@@ -43,10 +43,10 @@ XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
 * CS replica, 1/5 of M_CSN and M_CSP at the core's VDS, with the core's finger
 * widths, because the kit's models are binned by width
-XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=4
-+ ad=7.25 as=10.88 pd=26.16 ps=39.24
-XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=6
-+ ad=13.05 as=17.4 pd=46.74 ps=62.32
+XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24
++ ad=6.96 as=7.54 pd=30.96 ps=33.54
+XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=45
++ ad=13.34 as=13.34 pd=59.34 ps=59.34
 
 * core trim path
 * S follows VCSR above 1/(2 pi R_F C_F), near 1.6 MHz, and OUTN at DC, so
