@@ -11,8 +11,11 @@
 * rose faster at cold: the nominal gain imbalance reached 2.0 dB at ff,
 * -40 C with low passives, 1.0 dB at 60 um. 50 um gained nothing more
 * and cost noise (balance, ac and noise benches on the schematic).
-XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10
-+ ad={0.29*(60/2+3)} as={0.29*(60/2+3)} pd={6*0.58+12} ps={6*0.58+12}
+* Thirty 2 um fingers in one row: at L = 0.15 um each finger is contacted
+* at one end only, and these give 12.5 ohm of gate resistance where ten of
+* 6 um gave 79 ohm.
+XMCG OUTP VBCG RFIN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30
++ ad=8.7 as=9.28 pd=38.7 ps=41.28
 * Every resistor whose ratio sets the bias or the balance is built from one
 * unit, res_high_po_5p73 at l = 0.9 (124 ohm at tt), because the kit adds
 * about 73 ohm of contact with no temperature coefficient to each segment.
@@ -36,13 +39,18 @@ XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * complementary common-source stage
 * 4.6 mA shared at tt; the CS pair is the largest noise source, so it
-* takes the current that the power row leaves
-XMCSN OUTN GN VSSCS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=20
-+ ad=36.25 as=39.88 pd=130.8 ps=143.9
+* takes the current that the power row leaves.
+* 120 fingers of 2 um in five rows: 3.1 ohm of gate resistance in the
+* fingers, where twenty of 12.5 um gave 74 ohm. 240 um rather than 250, so
+* that the servo's copy in lna_bias, six of these fingers, is exactly 1/20.
+XMCSN OUTN GN VSSCS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120
++ ad=34.8 as=37.7 pd=154.8 ps=167.7
 * 450 um: a wide PMOS adds gm at the same current, and the input
-* capacitance of a wider one costs more S11 at 2 GHz than it saves noise
-XMCSP OUTN GP VDDCS VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=30
-+ ad=65.25 as=69.6 pd=233.7 ps=249.3
+* capacitance of a wider one costs more S11 at 2 GHz than it saves noise.
+* 225 fingers of 2 um in five rows, 1.7 ohm of gate resistance in the
+* fingers where thirty of 15 um gave 58 ohm.
+XMCSP OUTN GP VDDCS VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=225
++ ad=66.7 as=66.7 pd=296.7 ps=296.7
 * several times each gate with Miller, for little coupling loss
 XCCN GN RFIN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCCP GP RFIN sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -1,13 +1,16 @@
 # lna_core layout, drawn with the kit's device generators
 
 # Sizes
-set cg_finger 6
-set cg_fingers 10
 set cs_length 0.15
-set csn_finger 12.5
-set csn_fingers 20
-set csp_finger 15
-set csp_fingers 30
+set rf_finger 2
+set csn_row_fingers 24
+set csp_row_fingers 45
+set cs_rows 5
+set cg_fingers 30
+set row_pitch 3.6
+set bar_width 1.0
+set cs_feed_width 4.0
+set cg_feed_width 3.0
 set out_finger 10
 set outn_fingers 2
 set outp_fingers 4
@@ -31,21 +34,24 @@ set c_cs_unit 25
 # drains directly, and the array's RF ends meet M_CG. The gain-step room
 # and the gate bias switches take the full height at the right.
 set cap_top 49.5
-set input_top 67.0
-set rail_low 67.6
-set cs_row 80.5
-set array_rail 89.7
-set array_row 99.0
-set output_low 108.4
-set vdda_low 119
-set vdda_high 121.5
-set cs_low 125.5
+set input_top 68.6
+set rail_low 69.2
+set cs_row 83.3
+set array_rail 94.2
+set array_row 103.5
+set output_low 112.9
+set vdda_low 124.3
+set vdda_high 126.8
+set cs_low 130.8
 set array_left 8
 set room_width 60
 
 set upper {VSS1 OUTP VSS2 OUTN VSS3 NCS VBCG}
 set lower {RFIN GN GP TIE TIEB TH THB VBN VBP VDDA}
-set track_width {RFIN 1.6 NCS 1.6}
+# The gate tracks are as wide as RFIN for three rows of via2 under their drops
+set track_width {RFIN 1.6 GN 1.6 GP 1.6 NCS 1.6 VBCG 1.6}
+
+source [file join [file dirname [info script]] gate.tcl]
 
 load lna_core
 units microns
@@ -167,9 +173,9 @@ proc straps {x y finger fingers pitch {source_reach 0} {drain_reach 0}} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set strip [expr {$left + $k * $pitch}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$strip - 0.13}] [expr {$low + 0.1}] [expr {$strip + 0.13}] [expr {$y - 0.5}]
+            rect via1 [expr {$strip - 0.13}] [expr {$low + 0.05}] [expr {$strip + 0.13}] [expr {$y - 0.5}]
         } else {
-            rect via1 [expr {$strip - 0.13}] [expr {$y + 0.5}] [expr {$strip + 0.13}] [expr {$high - 0.1}]
+            rect via1 [expr {$strip - 0.13}] [expr {$y + 0.5}] [expr {$strip + 0.13}] [expr {$high - 0.05}]
         }
     }
 }
@@ -203,7 +209,9 @@ proc gates {x y finger fingers pitch contact gate_x {ends 2}} {
     }
 }
 
-# Dummy fingers beside a fingered device, every terminal on its outer strip
+# Dummy fingers beside a fingered device, every terminal on its outer strip.
+# After an odd count the right pair is mirrored, so that the poly contacts
+# still alternate between the ends.
 proc dummies {name device x y finger fingers length contact} {
     set pitch [pitch $length]
     set half [expr {$finger / 2.0}]
@@ -211,9 +219,15 @@ proc dummies {name device x y finger fingers length contact} {
     foreach side {-1 1} {
         set dx [expr {$x + $side * $offset}]
         put $name$side $device $dx $y w $finger l $length nf 2 guard 0
+        set flip [expr {$side > 0 && $fingers % 2 ? -1 : 1}]
+        if {$flip < 0} {
+            select cell $name$side
+            sideways
+            select clear
+        }
         rect m1 [expr {$dx - $pitch - 0.115}] [expr {$y - $half}] [expr {$dx + $pitch + 0.115}] [expr {$y + $half}]
-        set bottom [list [expr {$dx - $pitch / 2.0 - 0.155}] [expr {$dx - $pitch / 2.0 + 0.155}]]
-        set top [list [expr {$dx + $pitch / 2.0 - 0.155}] [expr {$dx + $pitch / 2.0 + 0.155}]]
+        set bottom [list [expr {$dx - $flip * $pitch / 2.0 - 0.155}] [expr {$dx - $flip * $pitch / 2.0 + 0.155}]]
+        set top [list [expr {$dx + $flip * $pitch / 2.0 - 0.155}] [expr {$dx + $flip * $pitch / 2.0 + 0.155}]]
         if {$pitch >= 0.55} {
             set bottom [list [lindex $bottom 0] [lindex $top 1]]
             set top $bottom
@@ -223,13 +237,141 @@ proc dummies {name device x y finger fingers length contact} {
     }
 }
 
-# A CS device with its dummies, straps and gate bars
-proc fingered {name device x y finger fingers length contact gate_x} {
-    set pitch [pitch $length]
-    put $name $device $x $y w $finger l $length nf $fingers guard 0
-    dummies ${name}_dummy $device $x $y $finger $fingers $length $contact
-    straps $x $y $finger $fingers $pitch
-    gates $x $y $finger $fingers $pitch $contact $gate_x
+# Cuts that Magic draws in a contact area of a via layer: squares at a
+# fixed pitch, centred, a border inside the area's edge
+proc cuts {layer width height} {
+    lassign [dict get {via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}} $layer] border size space
+    set count 1
+    foreach side [list $width $height] {
+        set count [expr {$count * int(($side - 2 * $border + $space) / ($size + $space) + 1e-6)}]
+    }
+    return $count
+}
+
+# A via on a gate feed, drawn and described
+proc feed_via {device from to layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    gate::via $device $from $to $layer [cuts $layer [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# A gate drop from its track up to y0, drawn and described to node, whose
+# centre is at node_y
+proc feed_drop {device track x y0 half node node_y} {
+    drop $track $x $y0 $half
+    set gate [lindex [dict get $gate::devices $device] 0]
+    set y1 $::track_y($track)
+    gate::via $device $gate drop via2 [cuts via2 [expr {2 * $half - 0.4}] [expr {2 * $::track_half($track) - 0.4}]]
+    gate::wire $device drop $node m3 [expr {abs($node_y - $y1)}] [expr {2 * $half}]
+}
+
+# A gate bar over the poly contacts of fingers first to last, step apart,
+# of a row whose first strip is at left, described as fed from node feed.
+# Returns the centre of its taps.
+proc bar {device feed name left first last step low high} {
+    set pitch [pitch $::cs_length]
+    rect m1 [expr {$left + ($first - 0.5) * $pitch - 0.155}] $low [expr {$left + ($last - 0.5) * $pitch + 0.155}] $high
+    gate::bar $device $feed $name [expr {($last - $first) / $step + 1}] [expr {$step * $pitch}] [expr {$high - $low}]
+    expr {$left + (($first + $last) / 2.0 - 0.5) * $pitch}
+}
+
+# Rows of a CS device, each with its dummies; returns the row centres
+proc rows {name device x y fingers contact} {
+    set centres {}
+    for {set k 0} {$k < $::cs_rows} {incr k} {
+        set row_y [expr {$y + ($k - ($::cs_rows - 1) / 2.0) * $::row_pitch}]
+        put ${name}_$k $device $x $row_y w $::rf_finger l $::cs_length nf $fingers guard 0
+        dummies ${name}_dummy_$k $device $x $row_y $::rf_finger $fingers $::cs_length $contact
+        lappend centres $row_y
+    }
+    return $centres
+}
+
+# Straps of each row on metal2, each with a metal3 strip over it through a
+# row of via2: the source strip on to a spine from source_from to source_to,
+# the drain strip from drain_from to drain_to. The drain strap itself runs
+# on from reach_from to reach_to.
+proc row_straps {x centres fingers source_from source_to drain_from drain_to reach_from reach_to} {
+    set pitch [pitch $::cs_length]
+    set left [expr {$x - $fingers * $pitch / 2.0}]
+    set right [expr {$x + $fingers * $pitch / 2.0}]
+    foreach y $centres {
+        straps $x $y $::rf_finger $fingers $pitch
+        rect m2 $reach_from [expr {$y + 0.4}] $reach_to [expr {$y + 0.9}]
+        rect m3 $source_from [expr {$y - 0.9}] $source_to [expr {$y - 0.4}]
+        rect m3 $drain_from [expr {$y + 0.4}] $drain_to [expr {$y + 0.9}]
+        rect via2 [expr {$left - 0.1}] [expr {$y - 0.85}] [expr {$right + 0.1}] [expr {$y - 0.45}]
+        rect via2 [expr {$left - 0.1}] [expr {$y + 0.45}] [expr {$right + 0.1}] [expr {$y + 0.85}]
+    }
+}
+
+# Gate bars of a CS device: one under the first row, one shared by each
+# pair of rows (the top contacts of one and the bottom contacts of the
+# next), one over the last. Each is fed at the centre of its taps by a via
+# stack from a metal4 strap over the device, the strap from the gate's
+# metal3 drop at the bottom bar. Returns the drop's top and the centre of
+# its cuts.
+proc row_gates {device x centres fingers contact} {
+    set pitch [pitch $::cs_length]
+    set left [expr {$x - $fingers * $pitch / 2.0}]
+    set edge [expr {$::rf_finger / 2.0 + $contact}]
+    set inner [expr {$::rf_finger / 2.0 + 0.04}]
+    set strap [expr {$::cs_feed_width / 2.0}]
+    set cut [expr {$strap - 0.4}]
+    set count [llength $centres]
+    set bottom [expr {[lindex $centres 0] - $edge - $::bar_width}]
+    set top [expr {[lindex $centres end] + $edge + $::bar_width}]
+    rect m4 [expr {$x - $strap}] [expr {$bottom - 2.1}] [expr {$x + $strap}] [expr {$top + 0.2}]
+    for {set j 0} {$j <= $count} {incr j} {
+        set below [expr {$j > 0 ? [lindex $centres [expr {$j - 1}]] : ""}]
+        set above [expr {$j < $count ? [lindex $centres $j] : ""}]
+
+        # Taps, bar and islands: bottom contacts are on odd fingers, top ones on even
+        if {$below eq ""} {
+            lassign {1 2} first step
+            set low $bottom
+            set high [expr {$above - $edge}]
+            lassign [list [expr {$low - 0.1}] [expr {$above - $inner}]] m2_low m2_high
+            lassign [list $low [expr {$above - 1.3}]] m3_low m3_high
+        } elseif {$above eq ""} {
+            lassign {2 2} first step
+            set low [expr {$below + $edge}]
+            set high $top
+            lassign [list [expr {$below + $inner}] [expr {$high + 0.1}]] m2_low m2_high
+            lassign [list [expr {$below + 1.2}] [expr {$high + 0.1}]] m3_low m3_high
+        } else {
+            lassign {1 1} first step
+            set low [expr {$below + $edge}]
+            set high [expr {$above - $edge}]
+            lassign [list [expr {$below + $inner}] [expr {$above - $inner}]] m2_low m2_high
+            lassign [list [expr {$below + 1.2}] [expr {$above - 1.2}]] m3_low m3_high
+        }
+        set last [expr {$fingers - ($fingers - $first) % $step}]
+        set centre [expr {$left + (($first + $last) / 2.0 - 0.5) * $pitch}]
+        rect m2 [expr {$x - $strap}] $m2_low [expr {$x + $strap}] $m2_high
+        if {$j > 0} {
+            rect m3 [expr {$x - $strap}] $m3_low [expr {$x + $strap}] $m3_high
+        }
+
+        # Stack: the bottom one lands on the drop's metal3 itself, which as
+        # metal3 over 3 um wide keeps 0.4 um from the first source strip; its
+        # via3, which carries all but that bar's share, runs on 2 um down the drop
+        set via3_low [expr {$j == 0 ? $low - 2.0 : $m3_low + 0.04}]
+        set via3_high [expr {$m3_high - 0.04}]
+        set feed_y [expr {($via3_low + $via3_high) / 2.0}]
+        if {$j == 0} {
+            set drop_y $feed_y
+        } else {
+            gate::wire $device s[expr {$j - 1}].m4 s$j.m4 m4 [expr {$feed_y - $previous_y}] $::cs_feed_width
+        }
+        set previous_y $feed_y
+        set from [expr {$centre - $cut}]
+        set to [expr {$centre + $cut}]
+        feed_via $device s$j.m4 s$j.m3 via3 $from $via3_low $to $via3_high
+        feed_via $device s$j.m3 s$j.m2 via2 $from [expr {max($m2_low, $m3_low + 0.05)}] $to [expr {min($m2_high, $m3_high) - 0.05}]
+        feed_via $device s$j.m2 s$j.m1 via1 $from $low $to $high
+        bar $device s$j.m1 b$j $left $first $last $step $low $high
+    }
+    list [expr {[lindex $centres 0] - 1.3}] $drop_y
 }
 
 # Pads of a high-po resistor centred on x y: top and bottom metal1
@@ -343,91 +485,139 @@ vias [expr {$x - 2.6}] [expr {$bottom_pad - 0.9}] [expr {$x + 2.6}] [expr {$bott
 line m3 $x $bottom_pad [expr {$cs_row + 3}] 2.5
 set bridge_x $x
 
-# M_CSN with dummy fingers, its drains under R_CS
+# The CS pair in five rows each, sharing the row centres: sources on metal3
+# spines at the outer ends, drains on metal3 strips that meet between the
+# two devices under R_CS, gates on metal4 straps over their centres
 set pitch [pitch $cs_length]
-set csn_group [expr {($csn_fingers / 2.0 + 2) * $pitch + 0.145}]
-set csp_group [expr {($csp_fingers / 2.0 + 2) * $pitch + 0.145}]
-set csn_half [expr {$csn_fingers * $pitch / 2.0}]
-set csp_half [expr {$csp_fingers * $pitch / 2.0}]
+set csn_group [expr {($csn_row_fingers / 2.0 + 2) * $pitch + 0.145}]
+set csp_group [expr {($csp_row_fingers / 2.0 + 2) * $pitch + 0.145}]
+set csn_half [expr {$csn_row_fingers * $pitch / 2.0}]
+set csp_half [expr {$csp_row_fingers * $pitch / 2.0}]
 set cs_span [expr {$csn_group + 1.0 + 1.5 + $csp_group + 1.6}]
-set y $cs_row
-set x [expr {$bridge_x - ($cs_span + $csn_half - $csp_half) / 2.0}]
-set gate_x [expr {$x - $csn_half + 3.5 * $pitch}]
-fingered m_csn nfet_01v8 $x $y $csn_finger $csn_fingers $cs_length 0.16 $gate_x
-ring $x $y [expr {2 * $csn_group + 2.0}] [expr {$csn_finger + 2.6}] p {viagl 100}
-rect m1 [expr {$x - $csn_group - 1.2}] [expr {$rail_high - 0.1}] [expr {$x - $csn_group - 0.8}] $y
-drop GN $gate_x [expr {$y + $csn_finger / 2.0 + 0.61}]
-set csn_gate $gate_x
-# VSSCS, 6.2 mA: 221 via2 over the source strap and 7 um of metal3
-set right [expr {$x + $csn_half + 0.2}]
-vias [expr {$gate_x + 0.9}] [expr {$y - $csn_finger / 2.0 + 0.2}] $right [expr {$y - 0.5}] 2 3
-rect m3 [expr {$gate_x + 0.9}] [expr {$rail_high + 0.5}] $right [expr {$y - 0.5}]
-box [expr {$gate_x + 0.9}]um [expr {$rail_high + 0.5}]um ${right}um [expr {$rail_high + 1.5}]um
-label VSSCS c metal3
-set csn_right [expr {$x + $csn_half + 0.3}]
-
-# OUTN to the output bus, along the M_CSN drain strap to the left edge
+set ring_height [expr {($cs_rows - 1) * $row_pitch + $rf_finger + 2 * (0.205 + $bar_width + 0.6)}]
 set outn_x [expr {$array_left - 2.6}]
-rect m2 [expr {$outn_x - 1.0}] [expr {$y + 0.4}] [expr {$x - $csn_half}] [expr {$y + $csn_finger / 2.0 - 0.1}]
-vias [expr {$outn_x - 1.0}] [expr {$y + 0.6}] [expr {$outn_x + 1.0}] [expr {$y + 5.9}] 2 3
-drop OUTN $outn_x [expr {$y + 3}] 1.0
+set y $cs_row
+set csn_x [expr {$bridge_x - ($cs_span + $csn_half - $csp_half) / 2.0}]
+set csp_x [expr {$csn_x + $cs_span}]
+set plate_left [expr {$csn_x + $csn_half + 0.6}]
+set plate_right [expr {$csp_x - $csp_half - 0.6}]
 
-# M_CSP with dummy fingers, in its own well
-set x [expr {$x + $cs_span}]
-set gate_x [expr {$x + $csp_half - 3.5 * $pitch}]
-fingered m_csp pfet_01v8 $x $y $csp_finger $csp_fingers $cs_length 0.205 $gate_x
-ring $x $y [expr {2 * $csp_group + 2.0}] [expr {$csp_finger + 2.6}] n {viagr 100}
-rect nwell [expr {$x - $csp_group - 1.6}] [expr {$y - $csp_finger / 2.0 - 1.9}] [expr {$x + $csp_group + 1.6}] [expr {$y + $csp_finger / 2.0 + 1.9}]
-drop GP $gate_x [expr {$y + $csp_finger / 2.0 + 0.655}]
-set csp_gate $gate_x
+# M_CSN, 120 fingers in rows of 24
+set x $csn_x
+# 3.6 ohm of gate resistance: 120 fingers of 375 ohm (3.13), the GN drop
+# and its via2 0.22, stacks, strap and bars 0.22
+gate::device m_csn gn sky130_fd_pr__nfet_01v8 $rf_finger $cs_length
+set centres [rows m_csn nfet_01v8 $x $y $csn_row_fingers 0.16]
+set low_row [lindex $centres 0]
+set high_row [lindex $centres end]
+set spine [expr {$x - $csn_half - 0.5}]
+row_straps $x $centres $csn_row_fingers [expr {$spine - 1.6}] [expr {$x + $csn_half + 0.2}] \
+    [expr {$x - $csn_half - 0.2}] $plate_left [expr {$outn_x - 1.0}] [expr {$x - $csn_half}]
+lassign [row_gates m_csn $x $centres $csn_row_fingers 0.16] drop_top drop_y
+feed_drop m_csn GN $x $drop_top [expr {$cs_feed_width / 2.0}] s0.m3 $drop_y
+set csn_gate $x
+ring $x $y [expr {2 * $csn_group + 2.0}] $ring_height p {viagl 100}
+rect m1 [expr {$x - $csn_group - 1.2}] [expr {$rail_high - 0.1}] [expr {$x - $csn_group - 0.8}] $y
+# VSSCS, 6.2 mA: 65 via1, five source straps with a row of 29 via2 each
+# (1.24 mA), 0.5 um metal3 strips and a 1.6 um metal3 spine
+rect m3 [expr {$spine - 1.6}] [expr {$low_row - 0.9}] $spine [expr {$high_row - 0.4}]
+box [expr {$spine - 1.6}]um [expr {$low_row - 0.9}]um ${spine}um [expr {$low_row - 0.4}]um
+label VSSCS c metal3
+
+# OUTN to the output bus, along the M_CSN drain straps to the left edge
+vias [expr {$outn_x - 1.0}] [expr {$low_row + 0.4}] [expr {$outn_x + 1.0}] [expr {$high_row + 0.9}] 2 3
+drop OUTN $outn_x $high_row 1.0
+
+# M_CSP, 225 fingers in rows of 45, in its own well. A row of 45 ends on a
+# drain at the right, so the dummies there sit on OUTN.
+set x $csp_x
+# 2.2 ohm of gate resistance: 225 fingers of 375 ohm (1.67), the GP drop
+# and its via2 0.24, stacks, strap and bars 0.25
+gate::device m_csp gp sky130_fd_pr__pfet_01v8 $rf_finger $cs_length
+set centres [rows m_csp pfet_01v8 $x $y $csp_row_fingers 0.205]
 set ring_x [expr {$x + $csp_group + 1.0}]
-stack $ring_x [expr {$y - 4}] 1 3
-drop VDDA $ring_x [expr {$y - 4}]
-# VDDCS, 6.2 mA: 464 via2 over the source strap and 3 um of metal3
-set left [expr {$x - $csp_half - 0.2}]
-vias $left [expr {$y - $csp_finger / 2.0 + 0.2}] [expr {$gate_x - 0.9}] [expr {$y - 0.5}] 2 3
-line m3 [expr {$left + 1.5}] [expr {$rail_high + 0.5}] [expr {$y - 1}] 1.5
-box ${left}um [expr {$rail_high + 0.5}]um [expr {$left + 3}]um [expr {$rail_high + 1.5}]um
+set link_x [expr {$ring_x + 1.8}]
+set spine [expr {$x + $csp_half + 0.5}]
+row_straps $x $centres $csp_row_fingers [expr {$x - $csp_half - 0.2}] [expr {$spine + 1.6}] \
+    $plate_right [expr {$x + $csp_half + 0.2}] [expr {$x + $csp_half}] [expr {$link_x + 0.8}]
+lassign [row_gates m_csp $x $centres $csp_row_fingers 0.205] drop_top drop_y
+feed_drop m_csp GP $x $drop_top [expr {$cs_feed_width / 2.0}] s0.m3 $drop_y
+set csp_gate $x
+ring $x $y [expr {2 * $csp_group + 2.0}] $ring_height n {viagr 100}
+rect nwell [expr {$x - $csp_group - 1.6}] [expr {$y - $ring_height / 2.0 - 0.6}] [expr {$x + $csp_group + 1.6}] [expr {$y + $ring_height / 2.0 + 0.6}]
+stack $ring_x [expr {$low_row - 1.7}] 1 3
+drop VDDA $ring_x [expr {$low_row - 1.7}]
+# VDDCS, 6.2 mA: 115 via1, five source straps with a row of 54 via2 each
+# (1.24 mA), 0.5 um metal3 strips and a 1.6 um metal3 spine
+rect m3 $spine [expr {$low_row - 0.9}] [expr {$spine + 1.6}] [expr {$high_row - 0.4}]
+box ${spine}um [expr {$low_row - 0.9}]um [expr {$spine + 1.6}]um [expr {$low_row - 0.4}]um
 label VDDCS c metal3
 
-# OUTN between the CS drains, 6.2 mA on 5.7 um of metal2 with no via, and
-# R_CS on it from above through 132 via2
-set csp_left [expr {$x - $csp_half - 0.3}]
-rect m2 $csn_right [expr {$y + 0.4}] $csp_left [expr {$y + $csn_finger / 2.0 - 0.1}]
-vias [expr {$bridge_x - 2.5}] [expr {$y + 0.6}] [expr {$bridge_x + 2.5}] [expr {$y + 5.9}] 2 3
+# OUTN between the CS drains, 6.2 mA: each row's drain strap to its metal3
+# strip through a row of via2 (29 and 54 cuts, 1.24 mA), the strips joined
+# by a plate between the devices, with R_CS's line on it
+rect m3 $plate_left [expr {$low_row + 0.4}] $plate_right [expr {$high_row + 0.9}]
 
-# C_TRIM at the OUTN devices, its top plate from M_CSP's drain strap on metal4
-set link_x [expr {$ring_x + 1.8}]
-rect m2 [expr {$x + $csp_half}] [expr {$y + 0.4}] [expr {$link_x + 0.8}] [expr {$y + 3.0}]
-vias [expr {$link_x - 0.8}] [expr {$y + 0.6}] [expr {$link_x + 0.8}] [expr {$y + 2.8}] 2 4
+# C_TRIM at the OUTN devices, its top plate from M_CSP's drain straps on metal4
+vias [expr {$link_x - 0.8}] [expr {$low_row + 0.4}] [expr {$link_x + 0.8}] [expr {$high_row + 0.9}] 2 4
 set plate_half [expr {$c_trim_side / 2.0 + 0.93}]
 set x [expr {$link_x + 0.8 + 1.5 + $plate_half}]
 put c_trim cap_mim_m3_1 $x $y w $c_trim_side l $c_trim_side
-rect m4 [expr {$link_x - 0.8}] [expr {$y + 0.6}] [expr {$x - $c_trim_side / 2.0 + 0.5}] [expr {$y + 2.8}]
+rect m4 [expr {$link_x - 0.8}] [expr {$y - 1.1}] [expr {$x - $c_trim_side / 2.0 + 0.5}] [expr {$y + 1.1}]
 rect m3 [expr {$x - 2}] $rail_low [expr {$x + 2}] [expr {$y - $c_trim_side / 2.0}]
 rect via2 [expr {$x - 1.8}] [expr {$rail_low + 0.2}] [expr {$x + 1.8}] [expr {$rail_high - 0.2}]
 set trim_right [expr {$x + $plate_half}]
 
-# M_CG beside the array, its RFIN riser clear of C_TRIM
+# M_CG beside the array, 30 fingers in one row, a gate bar on each side fed
+# at the centre of its taps from the VBCG drop; its RFIN riser, at the
+# right of its centre, clear of C_TRIM
 set y $array_row
-set x [expr {max($array_x + $array_half + 3.0, $trim_right + 1.3) + 3.235}]
 set cg_half [expr {$cg_fingers * 0.48 / 2.0}]
-put m_cg nfet_01v8 $x $y w $cg_finger l 0.15 nf $cg_fingers guard 1 viagl 100
-set ring_x [expr {$x - $cg_half - 0.57}]
-rect m1 [expr {$ring_x - 0.4}] [expr {$array_rail_high - 0.1}] [expr {$ring_x + 0.1}] [expr {$y - 3}]
-straps $x $y $cg_finger $cg_fingers 0.48
-gates $x $y $cg_finger $cg_fingers 0.48 0.16 [expr {$x + 1.5}]
-drop VBCG [expr {$x + 1.5}] [expr {$y - $cg_finger / 2.0 - 0.61}]
+set cg_ring [expr {$cg_half + 0.145 + 1.0}]
+set rfin_offset 4.5
+set x [expr {max($array_x + $array_half + 3.2 + $cg_ring, $trim_right + 3.3 - $rfin_offset)}]
+# 13.4 ohm of gate resistance: 30 fingers of 375 ohm (12.52), the VBCG
+# drop and its via2 0.47, stacks and bars 0.40
+gate::device m_cg VBCG sky130_fd_pr__nfet_01v8 $rf_finger $cs_length
+put m_cg nfet_01v8 $x $y w $rf_finger l $cs_length nf $cg_fingers guard 0
+ring $x $y [expr {2 * $cg_ring}] [expr {$rf_finger + 2 * (0.16 + $bar_width + 0.6)}] p {viagl 100}
+set ring_x [expr {$x - $cg_ring}]
+rect m1 [expr {$ring_x - 0.2}] [expr {$array_rail_high - 0.1}] [expr {$ring_x + 0.2}] [expr {$y - 2}]
+# Straps of 0.5 um metal2 (1.4 mA), 31 via1: at most 1.0 mA of the 1.7 mA
+# runs where no pad lies over them
+straps $x $y $rf_finger $cg_fingers 0.48
+
+# M_CG's gate: metal2 islands over the bars, the drop's metal3 across both
+set left [expr {$x - $cg_half}]
+set strap [expr {$cg_feed_width / 2.0}]
+set cut [expr {$strap - 0.4}]
+set top_low [expr {$y + 1.16}]
+set top_high [expr {$top_low + $bar_width}]
+set bottom_high [expr {$y - 1.16}]
+set bottom_low [expr {$bottom_high - $bar_width}]
+rect m2 [expr {$x - $strap}] [expr {$y + 1.04}] [expr {$x + $strap}] [expr {$top_high + 0.1}]
+rect m2 [expr {$x - $strap}] [expr {$bottom_low - 0.1}] [expr {$x + $strap}] [expr {$y - 1.04}]
+set top_y [expr {($y + 1.1 + $top_high) / 2.0}]
+set bottom_y [expr {($bottom_low + $y - 1.1) / 2.0}]
+feed_drop m_cg VBCG $x [expr {$bottom_low - 0.1}] $strap top.m3 $top_y
+set top_x [bar m_cg top.m1 top $left 2 $cg_fingers 2 $top_low $top_high]
+feed_via m_cg top.m3 top.m2 via2 [expr {$top_x - $cut}] [expr {$y + 1.1}] [expr {$top_x + $cut}] $top_high
+feed_via m_cg top.m2 top.m1 via1 [expr {$top_x - $cut}] $top_low [expr {$top_x + $cut}] $top_high
+gate::wire m_cg top.m3 bottom.m3 m3 [expr {$top_y - $bottom_y}] $cg_feed_width
+set bottom_x [bar m_cg bottom.m1 bottom $left 1 [expr {$cg_fingers - 1}] 2 $bottom_low $bottom_high]
+feed_via m_cg bottom.m3 bottom.m2 via2 [expr {$bottom_x - $cut}] $bottom_low [expr {$bottom_x + $cut}] [expr {$y - 1.1}]
+feed_via m_cg bottom.m2 bottom.m1 via1 [expr {$bottom_x - $cut}] $bottom_low [expr {$bottom_x + $cut}] $bottom_high
 
 # OUTP from R_CG's last two units to the M_CG drain on a metal3 link, over
 # VSS metal2 where it crosses R_SRC; 1.7 mA on 2 um, 75 via1 and 48 via2
-# on each pad, 30 via2 on the drain strap
+# on each pad, 52 via2 over the left half of the drain strap
 foreach name {r_cg4 r_cg5} {
     vias [expr {$ux($name) - 2.6}] [expr {$top_pad - 1.0}] [expr {$ux($name) + 2.6}] [expr {$top_pad + 1.0}] 1 3
 }
-rect m3 [expr {$ux(r_cg4) - 2.6}] [expr {$top_pad - 1.0}] [expr {$x - 0.2}] [expr {$top_pad + 1.0}]
-vias [expr {$x - 2.6}] [expr {$y + 0.5}] [expr {$x - 0.2}] [expr {$y + 3.5}] 2 3
-drop OUTP [expr {$x - 1.4}] [expr {$y + 2}] 0.6
+set drain_right [expr {$x - $strap - 0.4}]
+rect m3 [expr {$ux(r_cg4) - 2.6}] [expr {$top_pad - 1.0}] $drain_right [expr {$top_pad + 1.0}]
+vias [expr {$left - 0.3}] [expr {$y + 0.4}] $drain_right [expr {$top_pad + 1.0}] 2 3
+drop OUTP [expr {$x - $rfin_offset}] [expr {$y + 1.5}] 0.6
 
 # VSS from the dummy between the RF links: metal2 under the OUTP link, a
 # metal2 line between the pad rows, a metal3 line above the ring
@@ -439,14 +629,16 @@ rect m2 $dummy_x [expr {$y - 0.12}] [expr {$x + $cg_half + 0.3}] [expr {$y + 0.1
 rect m3 [expr {$ux(r_cg3) - 2.8}] [expr {$y + 3.0}] [expr {$dummy_x + 0.8}] [expr {$y + 3.6}]
 vias [expr {$dummy_x - 0.8}] [expr {$y + 2.9}] [expr {$dummy_x + 0.8}] [expr {$y + 3.7}] 1 3
 
-# RFIN from R_SRC to the M_CG source on metal2 over the dummy, and down to
-# the input bus; 1.7 mA on 2 um, 75 via1 on the pad, 24 via2 and 2 um of metal3
+# RFIN from R_SRC to the M_CG source on metal2 over the dummy and under the
+# left half of the device, and down to the input bus from a pad under the
+# right half; 1.7 mA on 2 um, 75 via1 on the pad, 52 via2 and 2 um of metal3
 set x_src $ux(r_src1)
 vias [expr {$x_src - 2.6}] [expr {$bottom_pad - 1.0}] [expr {$x_src + 2.6}] [expr {$bottom_pad + 1.0}] 1 2
-rect m2 [expr {$x_src - 2.6}] [expr {$bottom_pad - 1.0}] [expr {$x - $cg_half}] [expr {$bottom_pad + 1.0}]
-vias [expr {$x - 2.2}] [expr {$y - $cg_finger / 2.0 + 0.2}] [expr {$x - 0.2}] [expr {$y - 0.5}] 2 3
-drop RFIN [expr {$x - 1.2}] [expr {$y - 2}] 1.0
-set cg_right [expr {$x + 3.235}]
+rect m2 [expr {$x_src - 2.6}] [expr {$bottom_pad - 1.0}] [expr {$x - $strap - 0.4}] [expr {$bottom_pad + 1.0}]
+vias [expr {$x + $strap + 0.4}] [expr {$bottom_pad - 1.0}] [expr {$x + $cg_half + 0.3}] [expr {$bottom_pad + 1.0}] 2 3
+set rfin_x [expr {$x + $rfin_offset}]
+drop RFIN $rfin_x [expr {$y - 1}] 1.0
+set cg_right [expr {$x + $cg_ring + 0.3}]
 
 # S_OUT beside M_CG, the switches' OUTN straps facing each other and a VSS
 # line between each switch's OUTP and OUTN risers
@@ -542,16 +734,16 @@ set width [expr {$x + 2}]
 # Input capacitors under the CS gates, top plates up to the input bus.
 # RFIN joins their bottom plates and rises from C_CP straight to the M_CG
 # source, with its pin between.
-set c_cn [mim c_cn 5 $cap_top $c_cn_unit 2 2 GN $csn_gate 1]
+set c_cn [mim c_cn 5 $cap_top $c_cn_unit 2 2 GN $csn_gate 1 [expr {$cs_feed_width / 2.0}]]
 set x [expr {[lindex $c_cn 2] + 3.6}]
-mim c_cp $x $cap_top $c_cp_unit 2 2 GP $csp_gate 1
+mim c_cp $x $cap_top $c_cp_unit 2 2 GP $csp_gate 1 [expr {$cs_feed_width / 2.0}]
 rect m3 [expr {[lindex $c_cn 2] - 1}] [expr {$cap_top - 6}] [expr {$x + 1}] $cap_top
-drop RFIN [expr {$cg_right - 3.235 - 1.2}] [expr {$cap_top - 1}] 1.0
+drop RFIN $rfin_x [expr {$cap_top - 1}] 1.0
 
 # C_CS above the output bus, NCS straight up from R_CS to a 3 um bar; C_BG beside it
 set c_cs [mim c_cs 6 $cs_low $c_cs_unit 4 4 NCS $bridge_x -1 2.5 3.0]
 set x [expr {[lindex $c_cs 2] + 4}]
-mim c_bg $x $cs_low $c_bg_unit 2 2 VBCG [expr {$x + 20}] -1
+mim c_bg $x $cs_low $c_bg_unit 2 2 VBCG [expr {$x + 20}] -1 [expr {$cg_feed_width / 2.0}]
 rect m3 [expr {[lindex $c_cs 2] - 1}] [expr {$cs_low + 5}] [expr {$x + 1}] [expr {$cs_low + 8}]
 set vss_top [expr {[lindex $c_cs 1] + 0.8}]
 set height [expr {$vss_top + 3}]
@@ -599,4 +791,11 @@ select top cell
 port makeall
 save lna_core
 gds write lna_core
+
+# Gate feeds of the RF devices, beside the GDS
+gate::write lna_core.feeds
+lassign [gate::read_feeds [gate::slurp lna_core.feeds]] devices elements
+foreach device {m_csn m_csp m_cg} {
+    puts [format "gate resistance of %s: %.2f ohm" $device [gate::device_ohm $devices $elements $device]]
+}
 quit -noprompt
