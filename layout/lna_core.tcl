@@ -261,7 +261,7 @@ proc feed_drop {device track x y0 half node node_y} {
     set gate [lindex [dict get $gate::devices $device] 0]
     set y1 $::track_y($track)
     gate::via $device $gate drop via2 [cuts via2 [expr {2 * $half - 0.4}] [expr {2 * $::track_half($track) - 0.4}]]
-    gate::wire $device drop $node m3 [expr {abs($node_y - $y1)}] [expr {2 * $half}]
+    gate::wire $device drop $node m3 [format %.3f [expr {abs($node_y - $y1)}]] [expr {2 * $half}]
 }
 
 # A gate bar over the poly contacts of fingers first to last, step apart,
@@ -270,7 +270,7 @@ proc feed_drop {device track x y0 half node node_y} {
 proc bar {device feed name left first last step low high} {
     set pitch [pitch $::cs_length]
     rect m1 [expr {$left + ($first - 0.5) * $pitch - 0.155}] $low [expr {$left + ($last - 0.5) * $pitch + 0.155}] $high
-    gate::bar $device $feed $name [expr {($last - $first) / $step + 1}] [expr {$step * $pitch}] [expr {$high - $low}]
+    gate::bar $device $feed $name [expr {($last - $first) / $step + 1}] [expr {$step * $pitch}] [format %.3f [expr {$high - $low}]]
     expr {$left + (($first + $last) / 2.0 - 0.5) * $pitch}
 }
 
@@ -361,7 +361,7 @@ proc row_gates {device x centres fingers contact} {
         if {$j == 0} {
             set drop_y $feed_y
         } else {
-            gate::wire $device s[expr {$j - 1}].m4 s$j.m4 m4 [expr {$feed_y - $previous_y}] $::cs_feed_width
+            gate::wire $device s[expr {$j - 1}].m4 s$j.m4 m4 [format %.3f [expr {$feed_y - $previous_y}]] $::cs_feed_width
         }
         set previous_y $feed_y
         set from [expr {$centre - $cut}]
@@ -603,7 +603,7 @@ feed_drop m_cg VBCG $x [expr {$bottom_low - 0.1}] $strap top.m3 $top_y
 set top_x [bar m_cg top.m1 top $left 2 $cg_fingers 2 $top_low $top_high]
 feed_via m_cg top.m3 top.m2 via2 [expr {$top_x - $cut}] [expr {$y + 1.1}] [expr {$top_x + $cut}] $top_high
 feed_via m_cg top.m2 top.m1 via1 [expr {$top_x - $cut}] $top_low [expr {$top_x + $cut}] $top_high
-gate::wire m_cg top.m3 bottom.m3 m3 [expr {$top_y - $bottom_y}] $cg_feed_width
+gate::wire m_cg top.m3 bottom.m3 m3 [format %.3f [expr {$top_y - $bottom_y}]] $cg_feed_width
 set bottom_x [bar m_cg bottom.m1 bottom $left 1 [expr {$cg_fingers - 1}] 2 $bottom_low $bottom_high]
 feed_via m_cg bottom.m3 bottom.m2 via2 [expr {$bottom_x - $cut}] $bottom_low [expr {$bottom_x + $cut}] [expr {$y - 1.1}]
 feed_via m_cg bottom.m2 bottom.m1 via1 [expr {$bottom_x - $cut}] $bottom_low [expr {$bottom_x + $cut}] $bottom_high
