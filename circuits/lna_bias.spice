@@ -37,10 +37,11 @@ XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VBCG: 1/10 copy of M_CG, three of its 2 um fingers, over twenty R_SRC units
-* 3.2:1 rather than 3:1: with 0.6 V across it against the diode's 1.2 V,
-* this mirror gives 0.87 of its size ratio at tt. 147 uA here gives the core
-* 1.46 mA.
-XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 2.8:1: with 0.6 V across it against the diode's 1.2 V, this mirror gives
+* 0.87 of its size ratio at tt, so the core runs at 1.29 mA. The balance is
+* set by I_CS/I_CG, so I_CG is where the CS reference's 18 units are paid
+* for: 3.2:1 ran the core at 1.46 mA and 17.8 mW with 19 units.
+XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -127,10 +128,11 @@ XRLS20 NLS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * VBN: 1/20 copy of M_CSN, six of its 2 um fingers, with its drain held at
 * the OUTP level
 * The servo sets VBN so that SENSE equals LEVEL. The copy then runs at the
-* core's VDS and carries (VDDA - LEVEL)/22 units, which is 35/22 of I_CG/10,
-* so I_CS = 3.18 I_CG from unit ratios alone, whatever the mirror's VDS
-* dependence at L = 0.15 um. 22 rather than 23 units centres the gain
-* balance at tt, each unit moving it by about 0.13 dB and 0.5 mW.
+* core's VDS and carries (VDDA - LEVEL)/18 units, which is 35/18 of I_CG/10,
+* so I_CS = 3.89 I_CG from unit ratios alone, whatever the mirror's VDS
+* dependence at L = 0.15 um. 18 units centre the nominal gain balance
+* between ss, 85 C (CS high) and ff, -40 C (CS low) with the drawn gate
+* feeds, each unit moving it by about 0.12 dB.
 XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
 + ad=1.74 as=2.32 pd=7.74 ps=10.32
 XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -150,11 +152,7 @@ XRX14 NX13 NX14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX15 NX14 NX15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX16 NX15 NX16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX17 NX16 NX17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX18 NX17 NX18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX19 NX18 NX19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX20 NX19 NX20 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX21 NX20 NX21 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRX22 NX21 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRX18 NX17 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
 * servo amplifier
 * Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The
@@ -212,8 +210,8 @@ XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
 XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
 + ad=10.15 as=15.23 pd=36.16 ps=54.24
-XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=45
-+ ad=13.34 as=13.34 pd=59.34 ps=59.34
+XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
++ ad=12.76 as=13.34 pd=56.76 ps=59.34
 
 * VTAIL: own diode, keeps pin noise off the OTA tails, 50 uA
 XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -45,8 +45,8 @@ XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * widths, because the kit's models are binned by width
 XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24
 + ad=6.96 as=7.54 pd=30.96 ps=33.54
-XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=45
-+ ad=13.34 as=13.34 pd=59.34 ps=59.34
+XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
++ ad=12.76 as=13.34 pd=56.76 ps=59.34
 
 * core trim path
 * S follows VCSR above 1/(2 pi R_F C_F), near 1.6 MHz, and OUTN at DC, so

@@ -30,27 +30,28 @@ XRCG5 NCG3 OUTP VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * by 0.25 V at ss_cold
 XRSRC1 RFIN NSRC VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRSRC2 NSRC VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-* OUTN trim, 470 fF: OUTP lags OUTN by about 4 degrees at 1 GHz on the
-* extracted core without it, and this pole on the low-impedance OUTN gives
-* the CS path the same lag
+* OUTN trim, 460 fF: this pole on the low-impedance OUTN gives the CS path
+* OUTP's lag. It moves the CS phase at ss, 85 C more than at ff, -40 C, so
+* its size splits the phase error between those two
 XCTRIM OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * gate bypass, 3.2 pF against the 600 ohm bias diode
 XCBG VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * complementary common-source stage
-* 4.6 mA shared at tt; the CS pair is the largest noise source, so it
+* 5.0 mA shared at tt; the CS pair is the largest noise source, so it
 * takes the current that the power row leaves.
 * 120 fingers of 2 um in five rows: 3.1 ohm of gate resistance in the
 * fingers, where twenty of 12.5 um gave 74 ohm. 240 um rather than 250, so
 * that the servo's copy in lna_bias, six of these fingers, is exactly 1/20.
 XMCSN OUTN GN VSSCS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=120
 + ad=34.8 as=37.7 pd=154.8 ps=167.7
-* 450 um: a wide PMOS adds gm at the same current, and the input
+* 440 um: a wide PMOS adds gm at the same current, and the input
 * capacitance of a wider one costs more S11 at 2 GHz than it saves noise.
-* 225 fingers of 2 um in five rows, 1.7 ohm of gate resistance in the
-* fingers where thirty of 15 um gave 58 ohm.
-XMCSP OUTN GP VDDCS VDDA sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=225
-+ ad=66.7 as=66.7 pd=296.7 ps=296.7
+* 220 fingers of 2 um in five rows of 44, 1.9 ohm of gate resistance in
+* the fingers where thirty of 15 um gave 58 ohm. An even row ends on a
+* source, so the end dummies sit on VDDCS rather than OUTN.
+XMCSP OUTN GP VDDCS VDDA sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=220
++ ad=63.8 as=66.7 pd=283.8 ps=296.7
 * several times each gate with Miller, for little coupling loss
 XCCN GN RFIN sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCCP GP RFIN sky130_fd_pr__cap_mim_m3_1 w=45 l=45

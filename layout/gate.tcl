@@ -9,36 +9,50 @@ namespace eval gate {
     # Below this length the kit's generator contacts each finger at one end only
     variable one_end_below 0.26
 
+    # The generator's poly contact: a 0.17 um licon in a pad 0.08 um larger on every side
+    variable contact_size 0.17
+    variable poly_surround 0.08
+
     variable devices {}
     variable elements {}
 }
 
-# One finger contacted at one end: the poly as a distributed line, W/(3L) squares, in series
-# with its poly contact and the mcon above it
-proc gate::finger_ohm {width length} {
+# One finger contacted at one end: the gate poly as a distributed line, W/(3L) squares; the
+# neck of width L from the channel's edge to the contact pad, whose centre is reach um out; the
+# pad's poly around the licon; and the licon and the mcon above it
+proc gate::finger_ohm {width length reach} {
     variable sheet
     variable cut
     variable one_end_below
-    if {![string is double -strict $width] || ![string is double -strict $length]
-            || $width <= 0 || $length <= 0} {
-        error "finger size W = $width, L = $length is not a positive length"
+    variable contact_size
+    variable poly_surround
+    foreach value [list $width $length $reach] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "finger W = $width, L = $length, contact reach $reach: not positive lengths"
+        }
     }
     if {$length >= $one_end_below} {
         error "a finger of L = $length um is contacted at both ends, which the feed does not model"
     }
-    return [expr {[dict get $sheet poly] * $width / (3.0 * $length) \
-            + [dict get $cut licon] + [dict get $cut mcon]}]
+    set pad [expr {$contact_size + 2 * $poly_surround}]
+    if {$reach < $pad / 2.0} {
+        error "a contact centre $reach um from the channel overlaps it (pad $pad um)"
+    }
+    set squares [expr {$width / (3.0 * $length) + ($reach - $pad / 2.0) / $length + $poly_surround / $pad}]
+    return [expr {[dict get $sheet poly] * $squares + [dict get $cut licon] + [dict get $cut mcon]}]
 }
 
 # Drawing side: the layout script describes each feed as it draws it
 
-proc gate::device {name gate model width length} {
+# An RF device: its gate net, model and finger, and how far out the generator puts each
+# finger's poly contact
+proc gate::device {name gate model width length reach} {
     variable devices
     if {[dict exists $devices $name]} {
         error "device $name is described twice"
     }
-    finger_ohm $width $length
-    dict set devices $name [list $gate $model $width $length]
+    finger_ohm $width $length $reach
+    dict set devices $name [list $gate $model $width $length $reach]
 }
 
 proc gate::element {device args} {
@@ -147,7 +161,7 @@ proc gate::read_feeds {text} {
             continue
         }
         # words of each kind, and which of them are numbers
-        set shape {device {6 {4 5}} wire {7 {5 6}} via {6 5} fingers {4 3} bar {7 {4 5 6}}}
+        set shape {device {7 {4 5 6}} wire {7 {5 6}} via {6 5} fingers {4 3} bar {7 {4 5 6}}}
         if {[catch {llength $line} count] || ![dict exists $shape [lindex $line 0]]
                 || ($count != [lindex [dict get $shape [lindex $line 0]] 0]
                     && !([lindex $line 0] eq "bar" && $count == 8))} {
@@ -242,8 +256,8 @@ proc gate::tree_ohm {root edges leaves} {
 # equivalent, so that the group's gate resistance is exactly its share of the device's. Each bar
 # is checked as a tree with its fingers.
 proc gate::feed_groups {devices elements name} {
-    lassign [dict get $devices $name] gate model width length
-    set finger [finger_ohm $width $length]
+    lassign [dict get $devices $name] gate model width length reach
+    set finger [finger_ohm $width $length $reach]
     set edges {}
     set groups {}
     foreach element $elements {

@@ -3,8 +3,11 @@
 # Sizes
 set cs_length 0.15
 set rf_finger 2
+# Channel edge to a finger's poly contact centre, as the kit's generator
+# draws each device at this length
+set contact_reach {nfet_01v8 0.275 pfet_01v8 0.32}
 set csn_row_fingers 24
-set csp_row_fingers 45
+set csp_row_fingers 44
 set cs_rows 5
 set cg_fingers 30
 set row_pitch 3.6
@@ -504,9 +507,9 @@ set plate_right [expr {$csp_x - $csp_half - 0.6}]
 
 # M_CSN, 120 fingers in rows of 24
 set x $csn_x
-# 3.6 ohm of gate resistance: 120 fingers of 375 ohm (3.13), the GN drop
+# 3.96 ohm of gate resistance: 120 fingers of 423 ohm (3.52), the GN drop
 # and its via2 0.22, stacks, strap and bars 0.22
-gate::device m_csn gn sky130_fd_pr__nfet_01v8 $rf_finger $cs_length
+gate::device m_csn gn sky130_fd_pr__nfet_01v8 $rf_finger $cs_length [dict get $contact_reach nfet_01v8]
 set centres [rows m_csn nfet_01v8 $x $y $csn_row_fingers 0.16]
 set low_row [lindex $centres 0]
 set high_row [lindex $centres end]
@@ -528,12 +531,13 @@ label VSSCS c metal3
 vias [expr {$outn_x - 1.0}] [expr {$low_row + 0.4}] [expr {$outn_x + 1.0}] [expr {$high_row + 0.9}] 2 3
 drop OUTN $outn_x $high_row 1.0
 
-# M_CSP, 225 fingers in rows of 45, in its own well. A row of 45 ends on a
-# drain at the right, so the dummies there sit on OUTN.
+# M_CSP, 220 fingers in rows of 44, in its own well. Each row ends on a
+# source, because Magic's netlist gives a dummy on OUTN the whole OUTN
+# diffusion on top of the fingers' own: 91 um2, 0.17 dB of the CS gain.
 set x $csp_x
-# 2.2 ohm of gate resistance: 225 fingers of 375 ohm (1.67), the GP drop
-# and its via2 0.24, stacks, strap and bars 0.25
-gate::device m_csp gp sky130_fd_pr__pfet_01v8 $rf_finger $cs_length
+# 2.47 ohm of gate resistance: 220 fingers of 437 ohm (1.99), the GP drop
+# and its via2 0.24, stacks, strap and bars 0.24
+gate::device m_csp gp sky130_fd_pr__pfet_01v8 $rf_finger $cs_length [dict get $contact_reach pfet_01v8]
 set centres [rows m_csp pfet_01v8 $x $y $csp_row_fingers 0.205]
 set ring_x [expr {$x + $csp_group + 1.0}]
 set link_x [expr {$ring_x + 1.8}]
@@ -547,14 +551,14 @@ ring $x $y [expr {2 * $csp_group + 2.0}] $ring_height n {viagr 100}
 rect nwell [expr {$x - $csp_group - 1.6}] [expr {$y - $ring_height / 2.0 - 0.6}] [expr {$x + $csp_group + 1.6}] [expr {$y + $ring_height / 2.0 + 0.6}]
 stack $ring_x [expr {$low_row - 1.7}] 1 3
 drop VDDA $ring_x [expr {$low_row - 1.7}]
-# VDDCS, 6.2 mA: 115 via1, five source straps with a row of 54 via2 each
+# VDDCS, 6.2 mA: 115 via1, five source straps with a row of 53 via2 each
 # (1.24 mA), 0.5 um metal3 strips and a 1.6 um metal3 spine
 rect m3 $spine [expr {$low_row - 0.9}] [expr {$spine + 1.6}] [expr {$high_row - 0.4}]
 box ${spine}um [expr {$low_row - 0.9}]um [expr {$spine + 1.6}]um [expr {$low_row - 0.4}]um
 label VDDCS c metal3
 
 # OUTN between the CS drains, 6.2 mA: each row's drain strap to its metal3
-# strip through a row of via2 (29 and 54 cuts, 1.24 mA), the strips joined
+# strip through a row of via2 (29 and 53 cuts, 1.24 mA), the strips joined
 # by a plate between the devices, with R_CS's line on it
 rect m3 $plate_left [expr {$low_row + 0.4}] $plate_right [expr {$high_row + 0.9}]
 
@@ -576,9 +580,9 @@ set cg_half [expr {$cg_fingers * 0.48 / 2.0}]
 set cg_ring [expr {$cg_half + 0.145 + 1.0}]
 set rfin_offset 4.5
 set x [expr {max($array_x + $array_half + 3.2 + $cg_ring, $trim_right + 3.3 - $rfin_offset)}]
-# 13.4 ohm of gate resistance: 30 fingers of 375 ohm (12.52), the VBCG
+# 14.95 ohm of gate resistance: 30 fingers of 423 ohm (14.09), the VBCG
 # drop and its via2 0.47, stacks and bars 0.40
-gate::device m_cg VBCG sky130_fd_pr__nfet_01v8 $rf_finger $cs_length
+gate::device m_cg VBCG sky130_fd_pr__nfet_01v8 $rf_finger $cs_length [dict get $contact_reach nfet_01v8]
 put m_cg nfet_01v8 $x $y w $rf_finger l $cs_length nf $cg_fingers guard 0
 ring $x $y [expr {2 * $cg_ring}] [expr {$rf_finger + 2 * (0.16 + $bar_width + 0.6)}] p {viagl 100}
 set ring_x [expr {$x - $cg_ring}]
@@ -736,7 +740,9 @@ set width [expr {$x + 2}]
 # source, with its pin between.
 set c_cn [mim c_cn 5 $cap_top $c_cn_unit 2 2 GN $csn_gate 1 [expr {$cs_feed_width / 2.0}]]
 set x [expr {[lindex $c_cn 2] + 3.6}]
-mim c_cp $x $cap_top $c_cp_unit 2 2 GP $csp_gate 1 [expr {$cs_feed_width / 2.0}]
+# C_CP's drop to GP stands on its first column's stub, since one beside the
+# stub leaves a metal4 notch under 0.4 um
+mim c_cp $x $cap_top $c_cp_unit 2 2 GP [expr {$x + 2.395}] 1 [expr {$cs_feed_width / 2.0}]
 rect m3 [expr {[lindex $c_cn 2] - 1}] [expr {$cap_top - 6}] [expr {$x + 1}] $cap_top
 drop RFIN $rfin_x [expr {$cap_top - 1}] 1.0
 

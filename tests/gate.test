@@ -31,24 +31,26 @@ C0 gn VSS 1e-15
 
 # Two fingers on a short bar and one on the strap itself
 set feeds {# test feed
-device m_csn gn sky130_fd_pr__nfet_01v8 2 0.15
+device m_csn gn sky130_fd_pr__nfet_01v8 2 0.15 0.275
 via m_csn gn stack via2 4
 wire m_csn stack bar m4 10 1
 bar m_csn bar row 2 0.96 1.0
 fingers m_csn stack 1
 }
 
-test finger-known {a 2 um finger at L = 0.15 um: 214.2 ohm of poly, 152 of contact, 9.3 of mcon} -body {
-    near [gate::finger_ohm 2 0.15] 375.52 0.05
+test finger-known {2 um fingers at L = 0.15 um: 214.2 ohm of gate poly, a neck of 35.3 (NMOS) or
+        49.8 (PMOS), 11.7 of pad, 152 of licon and 9.3 of mcon} -body {
+    list [near [gate::finger_ohm 2 0.15 0.275] 422.55 0.05] [near [gate::finger_ohm 2 0.15 0.32] 436.97 0.05]
+} -result {1 1}
+
+test finger-wide {twenty 12.5 um fingers, as M_CSN was drawn before} -body {
+    near [expr {[gate::finger_ohm 12.5 0.15 0.275] / 20}] 77.36 0.02
 } -result 1
 
-test finger-wide {the 12.5 um finger that gave M_CSN 74 ohm in twenty} -body {
-    near [expr {[gate::finger_ohm 12.5 0.15] / 20}] 75.0 0.1
-} -result 1
-
-test finger-bad {a garbled size and a finger contacted at both ends fail} -body {
-    list [catch {gate::finger_ohm 2u 0.15}] [catch {gate::finger_ohm 2 0.5} message] $message
-} -result {1 1 {a finger of L = 0.5 um is contacted at both ends, which the feed does not model}}
+test finger-bad {a garbled size, a contact over the channel and a finger contacted at both ends fail} -body {
+    list [catch {gate::finger_ohm 2u 0.15 0.275}] [catch {gate::finger_ohm 2 0.15 0.1}] \
+        [catch {gate::finger_ohm 2 0.5 0.275} message] $message
+} -result {1 1 1 {a finger of L = 0.5 um is contacted at both ends, which the feed does not model}}
 
 test tree-parallel {N equal fingers on one node read R/N} -body {
     set edges {}
@@ -91,7 +93,7 @@ test tree-bad {a loop, a second part and an unreached finger fail} -body {
 
 test add-known {the fingers grouped behind the feed, the dummy and the switch left alone} -body {
     set text [gate::add $magic $feeds]
-    set finger [gate::finger_ohm 2 0.15]
+    set finger [gate::finger_ohm 2 0.15 0.275]
     set stack [expr {3.41 / 4}]
     set strap [expr {0.047 * 10}]
     set half [expr {0.125 * 0.48}]
@@ -102,7 +104,7 @@ test add-known {the fingers grouped behind the feed, the dummy and the switch le
         [regexp -all -line {^Xg_m_csn_\d \S+ gn__group\d \S+ \S+ sky130_fd_pr__nfet_01v8 } $text] \
         [regexp -all -line {^X[0-9]+ \S+ gn } $text] \
         [regexp -line {^X2 VSSCS VSSCS VSSCS } $text] [regexp -line {^X4 gn TH VBN } $text] \
-        [near $ohms $expected 0.01] [near $ohms 126.25 0.05]
+        [near $ohms $expected 0.01] [near $ohms 141.93 0.05]
 } -result {4 2 0 1 1 1 1}
 
 test add-merged {two fingers facing opposite ways merge with each side's junction on its own net} -body {
