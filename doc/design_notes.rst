@@ -17,7 +17,8 @@ We size for output balance, A_CS = gm' R_CG, rather than for full noise
 cancelling, which would need more CS gain. Balance is measured at the
 output, and the residual costs little noise. The CS pair is the largest
 noise source after the source itself, so it takes the current that the
-power row leaves: 4.6 mA at tt, in a 250 um M_CSN and a 450 um M_CSP.
+power row leaves: 5.0 mA at tt, in a 240 um M_CSN and a 440 um M_CSP,
+both drawn in 2 um fingers for a small gate resistance (below).
 A wider PMOS adds gm at the same current, and beyond 450 um its input
 capacitance costs more S11 at 2 GHz than it saves noise. On the schematic
 at ss_hot the shares of the output noise were 38% source, 17% M_CSN, 8%
@@ -40,10 +41,11 @@ R_CG and R_SRC, so its drain VCMT tracks the DC level of OUTP.
 
 M_CSN's gate line VBN is not a mirror's diode, whose VDS would differ
 from the core's. A servo in lna_bias sets VBN so that a 1/20 copy of
-M_CSN, its drain held at LEVEL (the OUTP level from a second 1/10 CG
-copy over ten times R_CG), carries (VDDA - LEVEL) over 22 units, which is
-35/22 of I_CG/10. So I_CS = 3.18 I_CG from unit ratios, and the op bench
-reads I_CS from 4.03 to 5.27 mA over the corners against 4.63 mA at tt
+M_CSN (six of its 2 um fingers), its drain held at LEVEL (the OUTP level
+from a second 1/10 CG copy over ten times R_CG), carries (VDDA - LEVEL)
+over 18 units, which is 35/18 of I_CG/10. So I_CS = 3.89 I_CG from unit
+ratios, and the op bench reads I_CS from 4.39 to 5.58 mA over the
+corners against 5.01 mA at tt, with I_CG 1.15 to 1.43 mA against 1.29
 (rows ics and cs_cg_ratio). The CS replica (1/5 of
 M_CSN and M_CSP, with the core's finger widths) drives the OTA through
 the sensing node S, and the OTA drives VBP until S equals VCMT. The core
@@ -132,10 +134,10 @@ Layout
 ------
 
 lna_core is drawn by layout/lna_core.tcl in Magic from the kit's device
-generators; the core is 201.2 by 236.9 um (47,665 um2). Bottom to top:
+generators; the core is 50,317 um2 (about 208 by 242 um). Bottom to top:
 C_CN and C_CP under the CS gates, the input bus, a VSS rail, the CS row
-(M_CSN and M_CSP with two dummy fingers at each end, C_TRIM beside their
-drains), a VSS rail, the array row (the resistor array, M_CG and S_OUT),
+(M_CSN and M_CSP in five rows each, two dummy fingers at each end of
+every row, C_TRIM beside their drains), a VSS rail, the array row (the resistor array, M_CG and S_OUT),
 the output bus, the VDDA strap, C_CS and C_BG. The gain-step network's
 room and the gate-bias switches with R_BN and R_BP take the full height
 at the right.
@@ -150,7 +152,8 @@ S_OUT's risers. In the extracted netlist the coupling reads 12.2 fF from
 RFIN to OUTP and 11.9 fF from OUTP to OUTN, none from RFIN to OUTN; the
 first drawing, with the three nets side by side, read 22.3, 16.8 and
 1.9 fF. C_TRIM sits beside the OUTN devices, its top plate on M_CSP's
-drain strap; on the extracted balance it went from 250 to 470 fF.
+drain strap; on the extracted balance it went from 250 to 460 fF, and
+stays there with the drawn gate feeds (see the balance below).
 
 The CS pair's sources have their own pins, VDDCS and VSSCS, and R_CG's
 top its own pin, VDDCG, which lna_analog ties to the rails, so that the
@@ -165,12 +168,16 @@ construction to the kit's DC current rules (technology LEF, Tj = 90 C:
 2.8 mA/um of metal1 or metal2, 6.8 mA/um of metal3 or metal4), with its
 current written beside it in the script: 1.7 mA for the CG paths and
 6.2 mA for the CS paths, each above the largest that the op bench reads
-(1.62 and 5.27 mA at ff_hot). 6.2 mA needs 18 contact cuts, 22 via1, 13
-via2 and 2.2 um of metal1 or metal2; the CS source straps carry 221
-(VSSCS) and 464 (VDDCS) via2. The series resistance of each path,
-computed from the drawn widths and lengths with the kit's sheet and via
-resistances (these figures are not from a simulation, and were taken
-with M_CG at 7.5 um fingers; its 6 um fingers now shorten its straps):
+(1.43 and 5.58 mA at ff_hot). Each row of the CS pair carries a fifth,
+1.24 mA, on 0.5 um straps of metal2 with a metal3 strip over each
+through a row of via2, and the rows' sources meet on 1.6 um metal3
+spines at the devices' outer ends. The series resistance of each path,
+computed from the drawn widths, lengths and cuts with the kit's sheet and
+via resistances, straps that collect current along their length counted
+as a third (these figures are not from a simulation; the CS and M_CG
+paths were taken on the drawing with M_CSP in rows of 45, one finger a
+row more than now, and the rows before it from the drawing before the
+2 um fingers):
 
 .. list-table::
    :header-rows: 1
@@ -181,28 +188,28 @@ with M_CG at 7.5 um fingers; its 6 um fingers now shorten its straps):
      - Resistance
    * - VDDCS pin to the M_CSP sources
      - 6.2 mA
-     - 0.11 ohm
+     - 0.36 ohm, and 1.02 ohm in the diffusion contacts
    * - M_CSN sources to the VSSCS pin
      - 6.2 mA
-     - 0.12 ohm
+     - 0.35 ohm, and 0.57 ohm in the diffusion contacts
    * - OUTN between the CS drains
      - 6.2 mA
-     - 0.41 ohm
+     - 0.46 to 0.54 ohm
    * - R_CS ends to NCS and to OUTN
      - 6.2 mA
      - 0.42 and 0.69 ohm
    * - VDDCG pin to R_CG's first unit
      - 1.7 mA
-     - 0.51 ohm
+     - 0.43 ohm
    * - R_CG's links between units, in all
      - 1.7 mA
      - 4.6 ohm (1.1% of R_CG)
    * - R_CG's last units to the M_CG drain (OUTP)
      - 1.7 mA
-     - 1.05 ohm
+     - 1.3 ohm
    * - M_CG source to R_SRC's first unit
      - 1.7 mA
-     - 1.26 ohm
+     - 1.8 ohm
    * - R_SRC's link between units
      - 1.7 mA
      - 2.29 ohm
@@ -217,6 +224,119 @@ Extraction adds about 2 pF of wiring and plate capacitance, most of it
 on the C_CS bottom plate. In the runs made when the core's layout key
 was added, it cost 0.6 dB of gain at tt and about 0.9 dB of S11 at
 ff_cold, and added 0.06 dB of noise figure at tt.
+
+Gate resistance
+---------------
+
+The kit's MOS models carry no gate resistance and the extraction is
+capacitance only, so the layout itself must keep it small and the
+benches must be given it. At L = 0.15 um the kit's generator contacts
+each finger at one end only, alternating ends, so a finger of width W
+has 48.2 ohm/sq W/(3L) of gate poly, its neck from the channel to the
+contact pad, the pad's poly around the licon, the licon (152 ohm) and
+one mcon (9.3 ohm). The neck is 0.275 um (NMOS) or 0.32 um (PMOS) from
+the channel's edge to the contact's centre, as the generator draws it,
+which adds 47 and 61 ohm. A 2 um finger is then 423 ohm (NMOS) or
+437 ohm (PMOS); the 12.5 um fingers that M_CSN had before gave 1547 ohm
+each, 77 ohm for the twenty.
+
+The RF devices are therefore drawn in 2 um fingers: M_CSN 120 fingers in
+five rows of 24, M_CSP 220 in five rows of 44, M_CG 30 in one row. With
+alternating contacts the bar between two rows takes the top contacts of
+one row and the bottom contacts of the next. Each bar is 1.0 to 1.28 um of
+metal1, fed at the centre of its taps through a via stack from a 4 um
+metal4 strap (metal3 for M_CG), which meets the gate track's metal3 drop
+at the bottom bar. The layout script gives each device's figure beside
+it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 25 25
+
+   * - Device
+     - Fingers
+     - Fingers alone
+     - Gate resistance
+   * - M_CSN
+     - 120 of 2 um, 5 rows
+     - 3.52 ohm
+     - 3.96 ohm (budget 5)
+   * - M_CSP
+     - 220 of 2 um, 5 rows
+     - 1.99 ohm
+     - 2.47 ohm (budget 5)
+   * - M_CG
+     - 30 of 2 um, 1 row
+     - 14.09 ohm
+     - 14.95 ohm (budget 20)
+
+The script describes each feed as it draws it, through layout/gate.tcl:
+the device, each metal piece between two nodes with its layer, length and
+width, each via with its cut count, and each bar with its taps. The kit's
+sheet and cut resistances come from its Magic technology file. A device's
+figure is the first-order series resistance of that tree, the sum over
+its resistors of R times the square of the share of gate capacitance
+downstream, so that a line fed at one end reads a third of its
+resistance and N equal fingers on one node read R/N.
+
+``make gates`` runs ``signoff extract`` with the core's own netlist
+switched off (core_netlist empty) to get Magic's netlist, and
+layout/gate.tcl adds the feeds to it: each bar's fingers become one
+device behind the bar's equivalent resistor, and the straps, drops and
+vias become resistors from the gate net. That netlist (build/gate) is
+the core's ``extracted`` in both configurations, so every bench that
+simulates lna_core, at every corner and in every mismatch run, carries
+the drawn gate resistance; signoff checks it against the schematic and
+against Magic's capacitance. The script checks each finger's W and L
+against the drawing and the finger count against the feed's taps, and
+fails on a line it cannot read. tests/gate.test holds its tests.
+
+Grouping by bar keeps the first-order resistance exactly and the run
+time of a netlist with 14 RF devices. With every finger a device behind
+its own resistor, on a trial netlist of the previous extraction with the
+fingers cut to 2 um, the iip3 bench at ss_cold took 600 s against 98 s
+grouped (118 s for the old 60 fingers), while the figures agreed within
+0.006 dB of noise figure and 0.008 dB of gain at tt and 0.1 dB of IIP3.
+The gate RC of a finger, near 1.5 ps, is far above the band, so the
+grouping loses nothing there.
+
+The noise bench (benches/noise.tcl) runs .noise on that netlist and again
+on a copy with the feeds taken out, and prints the difference as
+nf_gate_cost_db with each device's gate resistance. On this revision the
+cost is 0.11 to 0.14 dB over the corners (row nf_gate_cost, at most
+0.2 dB), and the noise figure 3.62 dB at tt and 4.63 dB at ss_hot
+(``signoff sim ... noise`` at each corner on commit e2acbe3).
+
+What the redraw moved
+~~~~~~~~~~~~~~~~~~~~~
+
+Without the feeds, the drawn core with 2 um fingers reads 3.49 dB of noise
+figure at tt where the 12.5 um fingers read 3.37 dB: the narrow fingers
+sit in another model bin, and the extracted coupling from GN and GP to
+OUTN rose from 15 to 46 fF with six times as many finger ends. That
+coupling alone costs the CS path 0.2 dB of gain at 1 GHz (a copy of the
+netlist with the old values). The nominal balance moved most: the CS gain
+now falls against the CG gain by about 1.7 dB from ss to ff, and at 22
+units it read 1.33 dB low at ff, 1.98 V, -40 C against the 1.0 dB row.
+
+The balance was re-centred with the CS reference's units and C_TRIM, by
+balance runs at the five corners (-40, 27 and 85 C) on copies of the
+netlist. Each unit fewer raises I_CS/I_CG by about 5% and the CS gain by
+about 0.12 dB at every corner. A smaller C_TRIM raises the CS gain and
+phase at ss with high passives more than at ff, so it trades the phase
+error between ss, 85 C (CS lagging) and ff, -40 C (CS leading) and
+widens the gain spread; 460 fF (15 um) stays. 18 units put the worst
+nominal gain imbalance at 0.92 dB (ff, 1.98 V, -40 C, CS low) and
+0.78 dB (ss, 1.62 V, 85 C, CS high), and the worst phase error at 2.96
+degrees. The extra CS current is paid for by the VBCG mirror, 2.8:1 in
+place of 3.2:1: the balance follows I_CS/I_CG and not I_CG itself (a
+5% lower I_CG left every balance figure within 0.04 dB), so I_CG went
+from 1.46 to 1.29 mA and the active power stays near 16.8 mW at tt. With
+the lower I_CG the outputs sit about 0.06 V higher, M_CSP's margin falls
+to 0.14 V at ss_hot and the OTA tail's to 0.105 V at ss_cold, both still
+above their rows. A CS pair a sixth wider at the same current moved the
+balance by under 0.15 dB and cost 0.7 dB of S11 at ff_cold, so it was
+not kept.
 
 Benches
 -------
@@ -236,7 +356,9 @@ known answers.
 
 The noise figure is taken against a source at 290 K. ngspice runs the
 source resistor at the corner's temperature, so the bench removes its
-own noise and adds 4kT0 50 referred to the output.
+own noise and adds 4kT0 50 referred to the output. The noise bench is a
+command bench, because it runs the netlist twice, with and without the
+gate feeds (see Gate resistance).
 
 The wake bench runs two wake-ups in one transient, because ngspice can
 hold only one Icarus d_cosim instance a run. The first starts from C_CS
@@ -724,3 +846,55 @@ Nominal gain imbalance at ff and cold
    plan's 0.5 dB stays open there; the attempts are in the row
    balance_gain_nominal_goal.
 
+Bias copies at the old finger width
+   With the core's RF devices in 2 um fingers and the servo's copy still
+   one 12.5 um finger, the op bench read I_CS 3.39 mA against 4.63 mA at
+   tt and 3.66 dB of noise figure, because the kit bins its models by
+   finger width. Every copy and replica of M_CSN, M_CSP and M_CG is now in
+   the core's 2 um fingers, and M_CSN is 240 um so that six fingers make
+   the servo's copy exactly 1/20.
+
+A netlist with every finger behind its own resistor
+   The first netlist with the feeds kept all 375 RF fingers as devices,
+   and the iip3 bench at ss_cold took 600 s against 118 s before. Each
+   bar's fingers are now one device behind the bar's equivalent, which
+   keeps the first-order resistance exactly and took 98 s.
+
+A dummy on OUTN
+   Rows of 45 ended on a drain, so each row's end dummies sat on OUTN,
+   and Magic's netlist gave one of them the whole OUTN diffusion (91 um2
+   and 644 um) on top of the fingers' own areas. That cost the CS path
+   0.17 dB and 1.7 degrees at 1 GHz at tt (a copy of the netlist with
+   that area removed). M_CSP is now in rows of 44, 440 um, whose ends are
+   sources, and its replicas follow.
+
+The contact neck left out
+   The first feed counted each finger's W/(3L) of gate poly, its licon
+   and its mcon, but not the poly from the channel to the contact pad,
+   47 ohm on the NMOS and 61 ohm on the PMOS as the generator draws
+   them. Counting it moved the three devices from 3.57, 2.16 and 13.38 to
+   3.96, 2.47 and 14.95 ohm, still within their budgets.
+
+Layout rules met on the redraw
+   2 um strips left too little room around a single via1 in a 0.3 um via
+   area (Magic's via.5a, about 3,000 marks), so the areas are 0.35 um
+   tall. In rows of 45 two neighbouring fingers at the right end had
+   their contacts on the same side (poly.2, li.3), which a mirrored dummy
+   pair mended until the rows became even. The OUTN plate and the 4 um
+   gate drops came too near the source strips for wide metal3 (m3.3cd)
+   and the via2 rows ended flush with their strips (m3.4), so both moved
+   back. With M_CSP one finger a row shorter, C_CP's drop to GP stood
+   0.34 um beside a top-plate stub (met4.5a), and it now stands on the
+   stub.
+
+Source straps and the gate's lowest via
+   The first redraw took the CS sources on metal2 alone, 0.6 to 0.7 ohm;
+   metal3 strips over each row and 1.6 um spines halved it. The via3 of
+   the lowest bar carried 90% of the gate current through 16 cuts, and
+   runs 2 um down the drop with 56 cuts now, 0.13 ohm less.
+
+Nominal balance after the redraw
+   With the drawn feeds and 22 CS reference units the nominal gain
+   imbalance read 1.33 dB at ff, 1.98 V, -40 C against the 1.0 dB row,
+   the CS path low. 18 units and a smaller CG current centre it (see
+   Gate resistance).

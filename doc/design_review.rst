@@ -7,8 +7,8 @@ the plan was changed for every finding. The second (C1 to C3) came after
 the first circuit, and each case was then run on it where a bench could
 show it. The table gives the case as found, what was done and which bench
 or row now covers it. The findings on the drawn core and on the revised
-plan that this revision of the circuit and layout answers (D1 to D5, G4)
-have their own table below.
+plan that the robust-core revision answered (D1 to D5, G4), and the
+findings on its gate resistance (E1, P1), have their own tables below.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,56 @@ row at every corner is named in the README.
      - balance bench, rows balance_gain_nominal (at most 1.0 dB),
        balance_phase_nominal (at most 5 degrees) and
        balance_gain_nominal_goal (0.5 dB, open list)
+
+Gate resistance of the drawn core
+---------------------------------
+
+The review of the robust core found that no bench saw the RF devices'
+gate resistance (E1), and the review of the plan that followed found
+that short fingers in one long row still leave 4 to 5 ohm in the gate
+bar (P1). The figures below are from single bench runs on the extracted
+core with its drawn gate feeds (``signoff sim signoff/iris_lna.toml
+BENCH``, noise, ac, op and balance at the five corners, on commit
+e2acbe3); the whole CI run that judges every row at every corner is
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The kit's models carry no gate resistance and the extraction is
+       capacitance only. The fingers then drawn (74, 58 and 79 ohm on
+       M_CSN, M_CSP and M_CG) read 5.95 dB of noise figure at ss_hot
+       when added by hand, and moved the outputs' phase by 9 degrees.
+     - a locked row fails on the drawn core
+     - The RF devices are redrawn in 2 um fingers and the layout script
+       describes each device's feed (fingers, necks, contacts, bars,
+       vias and straps) through layout/gate.tcl, which adds it to
+       Magic's netlist; that netlist is the core's extracted netlist in
+       every bench. The noise figure reads 3.62 dB at tt and 4.63 dB at
+       ss_hot with it, 0.11 to 0.14 dB above the same netlist without
+       the feeds. The balance moved with the redraw and was re-centred
+       (18 CS reference units, I_CG 1.29 mA): 0.92 dB and 2.96 degrees
+       at worst, nominal.
+     - noise bench, rows nf, nf_gate_cost (at most 0.2 dB, every
+       corner), rg_m_csn, rg_m_csp and rg_m_cg; the locked gain, S11,
+       NF and IIP3 rows and every row of the project's own on the same
+       netlist; tests/gate.test
+   * - P1
+     - 100 or 120 short fingers in a single row, fed at one end through
+       a 0.23 um metal1 bar, add 4 to 5 ohm in the bar alone.
+     - the 5 ohm budget missed by the bar alone
+     - Five rows per CS device, bars of 1.0 to 1.28 um fed at the centre
+       of their taps by via stacks of 16 to 56 cuts from a 4 um metal4
+       strap; M_CG in one row of 30 with a bar on each side. Bars,
+       stacks, straps and drops add 0.44, 0.48 and 0.86 ohm, for 3.96,
+       2.47 and 14.95 ohm in all.
+     - noise bench, rows rg_m_csn and rg_m_csp (at most 5 ohm) and
+       rg_m_cg (at most 20 ohm); the figures beside each device in
+       layout/lna_core.tcl

@@ -423,13 +423,19 @@ proc gate::feed_resistors {lines} {
     return $resistors
 }
 
-# Each device's gate resistance in a netlist with feeds, the fingers weighted by W L
-proc gate::netlist_ohms {netlist} {
+# A netlist's lines, continuations joined, and its feeds' resistors; a netlist without feeds fails
+proc gate::feed_lines {netlist} {
     set lines [split [string map {"\n+" " "} $netlist] \n]
     set resistors [feed_resistors $lines]
     if {[dict size $resistors] == 0} {
         error "the netlist has no gate feed"
     }
+    return [list $lines $resistors]
+}
+
+# Each device's gate resistance in a netlist with feeds, the fingers weighted by W L
+proc gate::netlist_ohms {netlist} {
+    lassign [feed_lines $netlist] lines resistors
     set gates {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -461,11 +467,7 @@ proc gate::netlist_ohms {netlist} {
 
 # The netlist with every feed taken out, each finger back on its device's gate net
 proc gate::strip {netlist} {
-    set lines [split [string map {"\n+" " "} $netlist] \n]
-    set resistors [feed_resistors $lines]
-    if {[dict size $resistors] == 0} {
-        error "the netlist has no gate feed"
-    }
+    lassign [feed_lines $netlist] lines resistors
     set map {}
     dict for {device edges} $resistors {
         foreach edge $edges {

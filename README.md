@@ -132,7 +132,8 @@ the flow's scripts) and their count:
 Both install make and Tcl where they are missing, then call `make tone` and `make check`.
 
 While designing, one bench at one corner is `make sim BENCH=noise CORNER=ss_hot`, the layout is
-`make layout` (into build/layout), and its picture is `make doc/lna_core.png`. The sequencer's flow
+`make layout` (into build/layout), the core's netlist with its gate feeds is `make gates` (into
+build/gate), and the layout's picture is `make doc/lna_core.png`. The sequencer's flow
 is `make flow` (into build/flow, also part of `make build`).
 
 Two longer runs stay outside CI. `make sweeps` runs the model bench at every corner and sweeps the
@@ -162,7 +163,7 @@ the last `make check` and `make sweeps`, and needs matplotlib for Python 3
 | rtl/ | lna_seq (kit clock gate and sequencer core) in SystemVerilog |
 | model/ | the real-number complex-envelope model of the macro, with the sequencer RTL inside |
 | flow/ | the stock OpenROAD flow on sky130hd for the sequencer, its timing read, and the routed netlist's SPICE writer |
-| layout/ | the Magic script that draws lna_core, and the picture script |
+| layout/ | the Magic script that draws lna_core, the RF devices' gate feeds and the netlist writer that adds them to Magic's netlist (gate.tcl), and the picture script |
 | benches/ | one ngspice deck a bench, the shared fixtures in env/, the d_cosim wrapper in cosim/, the Tcl measurement scripts in post/, the model bench and sweeps in model/, and the sequencer's testbench in seq/ |
 | signoff/ | the macro's configuration, the drawn core's configuration, the copy of the locked limits, and the open list |
 | tests/ | the tests of the measurement scripts, the model bench's procedures, the model, the sequencer's runner and the flow's scripts; inputs in cases/ and planted faults in faults/ |
