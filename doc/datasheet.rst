@@ -17,20 +17,21 @@ Where the figures come from
 Every figure below names the run that made it and its source:
 
 - *extracted*: the drawn lna_core, extracted by Magic with capacitance only,
-  with lna_bias and lna_cmfb as schematics with estimated wire loads
-  between the blocks (signoff's tables call this "schematic", because two
-  of the three blocks are not drawn yet);
+  with the gate resistance of its RF devices added from the drawn feeds
+  (fingers, contacts, bars, vias and straps), and lna_bias and lna_cmfb as
+  schematics with estimated wire loads between the blocks (signoff's
+  tables call this "schematic", because two of the three blocks are not
+  drawn yet);
 - *schematic*: every block as a schematic;
 - *model*: the behavioural model of model/iris_lna_model.sv, with the
   parameters that its bench took at the same corner from the extracted
   runs.
 
-Unless a row says otherwise, the figures come from one
-``signoff run signoff/iris_lna.toml`` of commit 0229e6b in the working
-tree (10 min 58 s), read from its build/signoff/iris_lna/spec/values.csv
-and its run folders. Every row of that run is met but the plan's 0.5 dB
-goal for nominal balance, which stands open; the README gives the run's
-verdict and the faults. The model's sweeps (linearity, below) come from
+Unless a row says otherwise, the figures come from one ``bash .ci/run``
+on a clean clone of commit 40600cf (15 min 53 s), read from its
+build/signoff/iris_lna/spec/values.csv and its run folders. Every row of
+that run is met but the plan's 0.5 dB goal for nominal balance, which
+stands open; the README gives the run's verdict and the faults. The model's sweeps (linearity, below) come from
 ``make sweeps`` on commit 43f6fcf, before this revision of the core and
 bias, and were not run again.
 
@@ -58,7 +59,7 @@ Pins
    * - OUTP, OUTN
      - output
      - VDDA
-     - differential output to the mixer, both near VDDA - 0.6 V
+     - differential output to the mixer, both near VDDA - 0.56 V
    * - IREF
      - input
      - VDDA
@@ -155,51 +156,65 @@ the specification's limit, a limit of the project's own (own) or none.
      - Limit
      - Source, bench
    * - Gain, RFIN pin to differential output, lowest from 0.4 to 2.0 GHz
-     - 15.67
-     - 16.49
-     - 18.38
+     - 14.82
+     - 16.13
+     - 17.45
      - dB
      - at least 12
      - extracted, ac
    * - Gain at 1 GHz
-     - 17.04
-     - 18.26
-     - 19.87
+     - 16.69
+     - 18.03
+     - 19.24
      - dB
      -
      - extracted, ac
    * - Gain at 1 GHz, -30 dBm tone, after wake-up
-     - 17.04
-     - 18.25
-     - 19.86
+     - 16.68
+     - 18.02
+     - 19.24
      - dB
      - at least 12
      - extracted, func (whole macro)
    * - Lowest gain from 0.4 to 2.0 GHz with mismatch
-     - 15.37
+     - 14.54
      -
-     - 18.50
+     - 17.62
      - dB
      - at least 12
      - extracted, ac, 100 samples
    * - S11 through the bond wire, highest from 0.4 to 2.0 GHz
-     - -10.99
-     - -10.21
-     - -9.14
+     - -10.16
+     - -9.67
+     - -9.10
      - dB
      - at most -7
      - extracted, ac
    * - Noise figure at 1 GHz
-     - 2.37
-     - 3.37
-     - 4.33
+     - 2.73
+     - 3.62
+     - 4.63
      - dB
-     - at most 5 (3.5 at tt, stretch)
+     - at most 5 (3.5 at tt, stretch, missed)
      - extracted, noise (.noise)
+   * - Noise figure added by the drawn gate resistance
+     - 0.11
+     - 0.13
+     - 0.14
+     - dB
+     - at most 0.2 (own)
+     - extracted, noise (with less without the gate feeds)
+   * - Gate resistance of M_CSN, M_CSP and M_CG
+     -
+     - 3.96, 2.47, 14.95
+     -
+     - ohm
+     - at most 5, 5, 20 (own)
+     - drawn feeds, noise
    * - IIP3, tones at 1.0 and 1.1 GHz
-     - +4.18
-     - +7.74
-     - +7.74
+     - +5.67
+     - +6.65
+     - +7.16
      - dBm
      - at least -12
      - extracted, iip3
@@ -219,22 +234,22 @@ the specification's limit, a limit of the project's own (own) or none.
      - model, make sweeps of commit 43f6fcf (before this revision)
    * - Supply power, both pins, active, 1.8 V, 27 C
      -
-     - 16.23
+     - 16.69
      -
      - mW
      - at most 18
-     - extracted, power (VDDA 9.01 mA, VDDD 0.72 uA)
+     - extracted, power (VDDA 9.27 mA, VDDD 0.72 uA)
    * - Supply power, as above
      -
-     - 16.23
+     - 16.69
      -
      - mW
      - at most 18
-     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on commit 0229e6b
+     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on commit 40600cf
    * - Supply current in power-down, both pins, 1.98 V, 85 C, CLK running
      - 0.42
      - 0.62
-     - 1.99
+     - 2.01
      - uA
      - at most 5
      - extracted, pdown (routed sequencer as kit transistors)
@@ -253,127 +268,127 @@ the specification's limit, a limit of the project's own (own) or none.
      - at most 300
      - extracted, wake (PD just after and just before a CLK edge)
    * - Settling ahead of READY
-     - 19.7
-     - 47.3
-     - 56.1
+     - 19.9
+     - 41.6
+     - 47.8
      - ns
      - at least 0 (own)
      - extracted, wake
    * - CS current overshoot during wake-up
      - 1.85
-     - 2.33
-     - 3.03
+     - 2.48
+     - 3.35
      - %
      - at most 10
      - extracted, wake
    * - Output common-mode error after a supply ramp
-     - 0.83
-     - 0.83
-     - 6.36
+     - 0.74
+     - 0.74
+     - 5.51
      - mV
      - at most 20
      - extracted, startup
    * - Largest offset of OUTP or OUTN from the common-mode target with mismatch
-     - 0.28
+     - 0.48
      -
-     - 15.11
+     - 18.39
      - mV
      - at most 20 (own)
      - extracted, op, 100 samples
    * - Active power, both pins, from the operating point
-     - 12.95
-     - 16.32
-     - 20.14
+     - 13.36
+     - 16.78
+     - 20.40
      - mW
      -
      - extracted, op
    * - CS current I_CS
-     - 4.03
-     - 4.63
-     - 5.27
+     - 4.39
+     - 5.01
+     - 5.58
      - mA
      - tt's within 15% (own)
      - extracted, op
    * - I_CS over the CG current I_CG
-     - 3.14
-     - 3.19
-     - 3.25
+     - 3.83
+     - 3.87
+     - 3.92
      -
      - tt's within 10% (own)
      - extracted, op
    * - OTA tail \|VDS\| above VDSAT
-     - 134
-     - 265
-     - 390
+     - 105
+     - 236
+     - 360
      - mV
      - at least 50 (own)
-     - extracted, op; 117 mV with mismatch, 95 mV at ss, 1.62 V, -40 C, low passives
+     - extracted, op; 89 mV with mismatch, 72 mV at ss, 1.62 V, -40 C, low passives
    * - Lowest overdrive of S_OUT, S_G, S_F and S_R, each at its working level
-     - 0.286
-     - 0.702
-     - 1.156
+     - 0.365
+     - 0.782
+     - 1.211
      - V
      - at least 0.1 (own)
-     - extracted, op; 0.230 V with mismatch
+     - extracted, op; 0.325 V with mismatch
    * - S_G on-resistance
-     - 416
-     - 691
-     - 1387
+     - 408
+     - 624
+     - 1052
      - ohm
      - at most 2078 (own)
      - extracted, op
    * - S_R on-resistance
-     - 1127
-     - 1823
-     - 3651
+     - 1068
+     - 1639
+     - 2781
      - ohm
      - at most 5488 (own)
      - extracted, op
    * - S_BN overdrive at the VBN level
-     - 0.129
-     - 0.328
-     - 0.688
+     - 0.156
+     - 0.305
+     - 0.625
      - V
      - at least 0.1 (own)
-     - extracted, op; 0.108 V with mismatch
+     - extracted, op; 0.133 V with mismatch
    * - Output gain imbalance at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
-     - 0.00
-     - 0.04
-     - 0.95
+     - 0.06
+     - 0.12
+     - 0.92
      - dB
      - at most 1.0 (own); the plan's 0.5 is open
      - extracted, balance
    * - Output phase error at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
-     - 0.15
-     - 0.15
-     - 2.95
+     - 0.08
+     - 0.47
+     - 2.96
      - deg
      - at most 5 (own)
      - extracted, balance
    * - Replica-bias loop phase margin
-     - 86.5
-     - 94.0
-     - 94.4
+     - 89.7
+     - 95.0
+     - 95.0
      - deg
      - at least 45
      - extracted, loop
    * - Output gain imbalance at 1 GHz, mismatch, untrimmed, tt
      - 0.01
      -
-     - 0.23
+     - 0.38
      - dB
      - at most 0.5 (stretch)
      - extracted, balance, 20 samples
    * - Output phase error at 1 GHz, mismatch, untrimmed, tt
-     - 0.09
+     - 0.03
      -
-     - 0.97
+     - 1.15
      - deg
      - at most 5 (stretch)
      - extracted, balance, 20 samples
    * - Model gain at 1 GHz against the transistors
-     - 0.004
-     - 0.004
+     - 0.005
+     - 0.005
      - 0.006
      - dB
      - at most 0.5
@@ -401,7 +416,7 @@ the specification's limit, a limit of the project's own (own) or none.
      - routed, seq_flow
 
 The model's own figures at each corner agree with the block runs that gave
-its parameters: its noise figure within 0.011 dB of .noise, its IIP3
+its parameters: its noise figure within 0.012 dB of .noise, its IIP3
 within 0.03 dB of the two-tone run, and its settling within 0.25 ns, its
 own time step, of the wake-up block run (model bench of the CI run).
 
@@ -411,7 +426,7 @@ Curves
 Gain from the RFIN pin to the differential output, S11 through the bond
 wire and the noise figure against a 290 K source, over the band at the five
 corners (extracted; gain and S11 from the ac bench, noise figure from the
-model bench's .noise points, both of the run of commit 0229e6b):
+model bench's .noise points, both of the CI run of commit 40600cf):
 
 .. image:: band.png
 
@@ -422,11 +437,11 @@ below):
 .. image:: linearity.png
 
 Wake-up at tt on the whole macro (extracted core, sequencer in d_cosim,
-wake bench of the run of commit 0229e6b). PD falls at 30.45 ns, just after a CLK edge:
+wake bench of the CI run of commit 40600cf). PD falls at 30.45 ns, just after a CLK edge:
 
 .. image:: wake.png
 
-The drawn core, 201.2 by 236.9 um:
+The drawn core, 50,317 um2:
 
 .. image:: lna_core.png
 
@@ -543,15 +558,19 @@ PD, CLK and READY
    The outputs must not be used before READY.
 
 Output common mode
-   OUTP and OUTN sit at the same DC level, near VDDA - 0.6 V, and must be
+   OUTP and OUTN sit at the same DC level, near VDDA - 0.56 V, and must be
    AC-coupled to the mixer (the benches use 2 pF).
 
 Verification status
 -------------------
 
-- lna_core is drawn and extracted (capacitance only). lna_bias and
-  lna_cmfb are schematics with estimated wire loads between the blocks,
-  and the macro has no top-level layout yet.
+- lna_core is drawn and extracted (capacitance only). The gate resistance
+  of its RF devices is not extracted but computed from the drawn feeds
+  and added to the netlist, with each bar's fingers simulated as one
+  device behind the bar's first-order equivalent; the resistance of every
+  other wire is sized small by construction and not simulated. lna_bias
+  and lna_cmfb are schematics with estimated wire loads between the
+  blocks, and the macro has no top-level layout yet.
 - The sequencer is routed by the stock flow but not placed in a macro
   layout. Its LVS is not run, because the flow's LVS fails as installed
   and no row asks for it. PD and RST_N are bounded by a 10 ns maximum delay

@@ -302,7 +302,9 @@ grouping loses nothing there.
 
 The noise bench (benches/noise.tcl) runs .noise on that netlist and again
 on a copy with the feeds taken out, and prints the difference as
-nf_gate_cost_db with each device's gate resistance. On this revision the
+nf_gate_cost_db with each device's gate resistance. On the schematic
+(``--schematic``) it stops with an error, because that netlist has no
+feeds to take out. On this revision the
 cost is 0.11 to 0.14 dB over the corners (row nf_gate_cost, at most
 0.2 dB), and the noise figure 3.62 dB at tt and 4.63 dB at ss_hot
 (``signoff sim ... noise`` at each corner on commit e2acbe3).
@@ -488,15 +490,15 @@ project, and each must turn a passing row into a failing one.
    * - ota_inputs_swapped
      - the OTA's inputs swapped in lna_cmfb, so the loop feeds back with
        the wrong sign
-     - startup row (873 to 1261 mV over the corners in the fault run of
-       ``signoff run signoff/iris_lna.toml --only faults``)
+     - startup row (1068 to 1341 mV over the corners in the fault run of
+       ``signoff run signoff/iris_lna.toml --only faults`` on commit
+       e2acbe3)
    * - vbn_copy_narrow
-     - the copy of M_CSN that the VBN servo holds drawn 1.25 um wide in
-       place of 12.5 um
-     - ics row (40.5 to 58.4 mA over the corners in the same run). On the
-       schematic the gain row still held (14.6 dB at ff_hot), so the
-       fault moved from the gain row to the ics row when the servo
-       replaced the mirror.
+     - the copy of M_CSN that the VBN servo holds drawn as one 2 um
+       finger in place of six, the finger width typed as the total
+     - ics row (25.2 to 31.1 mA over the corners in the same run). With
+       the earlier mirror this kind of slip failed the gain row; under
+       the servo the gain holds and the ics row catches it.
    * - cs_lines_swapped
      - the sequencer releases csn_pd one cycle before csp_pd
      - seq_failures row (78 failed checks)
@@ -504,9 +506,9 @@ project, and each must turn a passing row into a failing one.
      - a via2 missing on M_CG's drain in the layout script
      - LVS, in the core's own configuration
 
-The narrow VBN mirror leaves the CS pair at 0.61 mA in place of 4.6 mA,
-and it moves every figure of the model. With the patch applied to a
-scratch copy, the model bench at tt read a model gain of 14.92 dB in place
+An earlier fault of the same kind, a narrow VBN mirror before the servo,
+left the CS pair at 0.61 mA in place of 4.6 mA and moved every figure of
+the model. With that patch applied to a scratch copy of that revision, the model bench at tt read a model gain of 14.92 dB in place
 of 18.47 dB, a noise figure of 5.12 dB in place of 3.23 dB, 3.55 mA in
 place of 8.65 mA, and a settling time of 476 ns after release, 237 ns
 after READY, in place of 191 ns. The model still matched the transistors'
@@ -515,9 +517,10 @@ gain within 0.09 dB.
 Crossings of the ranges
 -----------------------
 
-The runs of this section were made on the circuit before its last
+The runs of this section were made on the circuit before the robust-core
 revision (unit resistors, the servoed CS reference, low-Vt switches, the
-redrawn core, M_CG at 60 um) and have not been repeated on it. On this
+redrawn core, M_CG at 60 um) and have not been repeated on it, nor on the
+RF devices redrawn for gate resistance. On this
 revision the crossings are judged by rows only where the configuration
 names them: the tail margin, start-up, loop margin and step at ss,
 1.62 V, -40 C with low passives, and nominal balance at -40, 27 and 85 C

@@ -247,7 +247,7 @@ row at every corner is named in the README.
      - Fix, or reason for none
      - Covered by
    * - D1
-     - The OTA tail was in triode at the slow corners (|VDS| - VDSAT of
+     - The OTA tail was in triode at the slow corners (\|VDS\| - VDSAT of
        -42 mV at ss_cold, -26 mV at ss_hot).
      - loop gain and slew depend on VDDA
      - A standard-Vt input pair behind a deeper level shift and a wider

@@ -32,75 +32,83 @@ from power-down and raises READY.
 
 ## Results
 
-lna_core is drawn in Magic and every bench simulates its extracted netlist (capacitance only).
-lna_bias and lna_cmfb are still schematics with estimated wire loads between the blocks, which is
-why signoff's table says "met on the schematic" for every row. The figures below come from one
-`signoff run signoff/iris_lna.toml` of commit 0229e6b in the working tree (10 min 58 s), at the five
-corners of the specification (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and
-85 C, with resistors and capacitors high when cold and low when hot). The next commit changed one planted-fault
-patch, one comment in lna_core and the documents only. Worst is the worst corner's value, and mismatch rows
-take 20 fixed-seed samples at each corner. `make check` writes the run's report to
-build/signoff/iris_lna/report.json and its table to build/signoff/iris_lna/spec/table.md.
+lna_core is drawn in Magic and every bench simulates its extracted netlist (capacitance only) with
+the drawn gate resistance of its RF devices added by `layout/gate.tcl` from the feeds that the layout
+script describes. lna_bias and lna_cmfb are still schematics with estimated wire loads between the
+blocks, which is why signoff's table says "met on the schematic" for every row. The figures below
+come from one `bash .ci/run` on a clean clone of commit 40600cf, read from its
+build/signoff/iris_lna/spec/values.csv and run folders, at the five corners of the specification
+(tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and 85 C, with resistors and capacitors
+high when cold and low when hot). Later commits changed documents only. Worst is the worst corner's
+value, and mismatch rows take 20 fixed-seed samples at each corner. `make check` writes the run's
+report to build/signoff/iris_lna/report.json and its table to build/signoff/iris_lna/spec/table.md.
 `doc/datasheet.rst` gives minimum, typical and maximum for each figure, the model's sweeps and the
 curves.
 
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 15.7 dB | ss_hot | ac | extracted core |
-| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -9.1 dB | ff_cold | ac | extracted core |
-| Noise figure at 1 GHz | at most 5 dB | 4.33 dB | ss_hot | noise | extracted core |
-| Noise figure at 1 GHz, typical (stretch) | at most 3.5 dB | 3.37 dB | tt | noise | extracted core |
-| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +4.2 dBm | ff_cold | iip3 | extracted core |
-| Supply power, both pins, active | at most 18 mW | 16.23 mW | tt | power | extracted core |
-| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 1.99 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
+| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 14.82 dB | ss_hot | ac | extracted core, gate feeds |
+| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -9.10 dB | ff_cold | ac | extracted core, gate feeds |
+| Noise figure at 1 GHz | at most 5 dB | 4.63 dB | ss_hot | noise | extracted core, gate feeds |
+| Noise figure at 1 GHz, typical (stretch, missed) | at most 3.5 dB | 3.62 dB | tt | noise | extracted core, gate feeds |
+| Noise figure cost of the drawn gate resistance (project row) | at most 0.2 dB | 0.14 dB | ff_hot | noise | extracted core, with and without gate feeds |
+| Gate resistance of M_CSN, M_CSP, M_CG (project rows) | at most 5, 5, 20 ohm | 3.96, 2.47, 14.95 ohm | drawn | noise | layout's feed description |
+| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +5.7 dBm | ss_hot | iip3 | extracted core, gate feeds |
+| Supply power, both pins, active | at most 18 mW | 16.69 mW | tt | power | extracted core, gate feeds |
+| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 2.01 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
 | Edges of the gated clock in power-down (project row) | at most 0 | 0 | every corner | pdown | routed sequencer as kit transistors |
-| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake | extracted core |
-| CS current overshoot during wake-up | at most 10% | 3.0% | ff_hot | wake | extracted core |
-| READY after settling (project row) | at least 0 ns | 19.7 ns | ff_cold | wake | extracted core |
-| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 17.0 dB | ff_hot | func | extracted core |
-| Replica-bias loop phase margin | at least 45 deg | 86.5 deg | ss_cold | loop | extracted core |
-| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 0.70% | ss_hot | step | extracted core |
-| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 6.4 mV | ff_hot | startup | extracted core |
-| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.23 dB | tt | balance | extracted core |
-| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 0.97 deg | tt | balance | extracted core |
-| Gain imbalance at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 1.0 dB | 0.95 dB | ff, -40 C | balance | extracted core |
-| Phase error at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 5 deg | 2.95 deg | ss, 85 C, high passives | balance | extracted core |
-| The plan's 0.5 dB goal for the nominal gain imbalance (project row, open) | at most 0.5 dB | 0.95 dB | ff, -40 C | balance | extracted core |
-| OTA tail \|VDS\| above VDSAT (project row) | at least 50 mV | 134 mV; 117 mV with mismatch; 95 mV at ss, -40 C, low passives | ss_cold | op | extracted core |
-| Mid-rail switch overdrive, S_OUT, S_G, S_F, S_R (project rows) | at least 0.1 V | 0.286 V; 0.230 V with mismatch | ss_cold | op | extracted core |
-| Mid-rail switch on-resistance against tt (project rows) | at most 3 times tt | 2.0 times (S_G 1387 ohm, S_R 3651 ohm) | ss_cold | op | extracted core |
-| S_BN overdrive at VBN (project row) | at least 0.1 V | 0.129 V; 0.108 V with mismatch | ss_cold | op | extracted core |
-| CS current, tt 4.63 mA (project row) | within 15% | 4.03 to 5.27 mA | ss_cold, ff_hot | op | extracted core |
-| CS over CG current, tt 3.19 (project row) | within 10% | 3.14 to 3.25 | ss_cold, ff_hot | op | extracted core |
-| M_CSP headroom with mismatch (project row) | at least 0 V | 0.18 V | ss_hot | op | extracted core |
-| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 15.1 mV | ff_hot | op | extracted core |
-| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.006 dB | ss_cold | model | model, and extracted core |
+| Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake | extracted core, gate feeds |
+| CS current overshoot during wake-up | at most 10% | 3.4% | ff_hot | wake | extracted core, gate feeds |
+| READY after settling (project row) | at least 0 ns | 19.9 ns | ff_hot | wake | extracted core, gate feeds |
+| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.7 dB | ss_hot | func | extracted core, gate feeds |
+| Replica-bias loop phase margin | at least 45 deg | 89.7 deg | ss_cold | loop | extracted core, gate feeds |
+| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 1.0% | ss_hot | step | extracted core, gate feeds |
+| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 5.5 mV | ff_hot | startup | extracted core, gate feeds |
+| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.38 dB | tt | balance | extracted core, gate feeds |
+| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 1.15 deg | tt | balance | extracted core, gate feeds |
+| Gain imbalance at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 1.0 dB | 0.92 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
+| Phase error at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 5 deg | 2.96 deg | ff_hot, -40 C | balance | extracted core, gate feeds |
+| The plan's 0.5 dB goal for the nominal gain imbalance (project row, open) | at most 0.5 dB | 0.92 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
+| OTA tail \|VDS\| above VDSAT (project row) | at least 50 mV | 105 mV; 89 mV with mismatch; 72 mV at ss, -40 C, low passives | ss_cold | op | extracted core, gate feeds |
+| Mid-rail switch overdrive, S_OUT, S_G, S_F, S_R (project rows) | at least 0.1 V | 0.365 V; 0.325 V with mismatch | ss_cold | op | extracted core, gate feeds |
+| Mid-rail switch on-resistance against tt (project rows) | at most 3 times tt | 1.7 times (S_G 1052 ohm, S_R 2781 ohm) | ss_cold | op | extracted core, gate feeds |
+| S_BN overdrive at VBN (project row) | at least 0.1 V | 0.156 V; 0.133 V with mismatch | ss_cold | op | extracted core, gate feeds |
+| CS current, tt 5.01 mA (project row) | within 15% | 4.39 to 5.58 mA | ss_cold, ff_hot | op | extracted core, gate feeds |
+| CS over CG current, tt 3.87 (project row) | within 10% | 3.83 to 3.92 | ss_cold, ff_hot | op | extracted core, gate feeds |
+| M_CSP headroom with mismatch (project row) | at least 0 V | 0.11 V | ss_hot | op | extracted core, gate feeds |
+| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 18.4 mV | ff_cold | op | extracted core, gate feeds |
+| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.006 dB | ss_cold | model | model, and extracted core with gate feeds |
 | Sequencer testbench failures | 0 | 0 | | seq_tb | RTL in Icarus |
 | Unknown sequencer outputs after reset | 0 | 0 | | seq_tb | RTL in Icarus |
 | Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9.20 ns | slow | seq_flow | routed |
 | Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.17 ns | fast | seq_flow | routed |
 | Sequencer detailed-route violations | 0 | 0 | | seq_flow | routed |
 
-Active power at the five corners, from the same run's op bench, is 16.32 mW at tt, 12.95 at
-ss_cold, 14.22 at ss_hot, 18.49 at ff_cold and 20.14 at ff_hot (both pins, extracted core); the
+Active power at the five corners, from the same run's op bench, is 16.78 mW at tt, 13.36 at
+ss_cold, 14.67 at ss_hot, 18.81 at ff_cold and 20.40 at ff_hot (both pins, extracted core); the
 specification states its power limit at tt. On the schematic (`signoff sim signoff/iris_lna.toml
-power --corner tt --schematic` on commit 0229e6b) the power row reads 16.23 mW, as extracted. In power-down at ff and 85 C, 1.55 uA of the 1.99 uA flows on VDDA and 0.45 uA on VDDD
-through the routed sequencer, its clock gate and buffers. That run ended SIGNOFF FAIL: its spec
-check was OPEN, every row met but the plan's 0.5 dB balance goal, which stands in `signoff/pending`
-with its four recorded attempts (the design review, G4, says what limits it), and its faults check
-failed, because the patch of the swapped OTA inputs no longer applied to the redesigned OTA. The
-next commit redrew that patch, and `signoff run signoff/iris_lna.toml --only faults` on it catches
-all three planted faults: the swapped OTA inputs (start-up row, 1261 mV), a narrow copy of M_CSN
-under the VBN servo (ics row, 40 to 58 mA) and swapped CS line steps in the sequencer (its
-testbench); in the core's own configuration a missing via on M_CG's drain is caught by LVS. CI prints the open list.
+power --corner tt --schematic` on commit 40600cf) the power row reads 16.69 mW, as extracted; CI
+judges it on the extracted core only. In
+power-down at ff and 85 C, 1.56 uA of the 2.01 uA flows on VDDA and 0.45 uA on VDDD through the
+routed sequencer, its clock gate and buffers. The run ends SIGNOFF OPEN: every row is met but the
+plan's 0.5 dB goal for nominal balance, which stands in `signoff/pending` with its recorded
+attempts (the design review, G4, and the design notes say what limits it), and all three planted
+faults are caught: the swapped OTA inputs (start-up row), a copy of M_CSN drawn as one finger in
+place of six under the VBN servo (ics row) and swapped CS line steps in the sequencer (its
+testbench); in the core's own configuration a missing via on M_CG's drain is caught by LVS. CI prints
+the open list.
+
+The gate resistance costs 0.11 to 0.14 dB of noise figure over the corners. The redraw that keeps it
+small (2 um fingers in rows, wide centre-fed bars) moved the nominal balance, which was re-centred
+with 18 CS reference units and a CG current of 1.29 mA; the design notes say what moved and why.
 
 `make sweeps` was not run on this revision; the model's sweeps in the datasheet are of commit
 43f6fcf.
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, of kind analog. Its run on this
-revision ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS
-match with netgen, the core's gain row at tt, ss_cold and ff_hot, and its planted layout fault
-caught. The core is 201.2 by 236.9 um (47,665 um2).
+The drawn core has its own configuration, `signoff/lna_core.toml`, of kind analog, which also
+simulates the netlist with the gate feeds. Its run on this revision ends SIGNOFF PASS: zero errors in
+the kit's KLayout deck and in Magic's full rules, an LVS match with netgen, the core's gain row at
+tt, ss_cold and ff_hot, and its planted layout fault caught. The core is 50,317 um2.
 
 ![lna_core layout](doc/lna_core.png)
 
@@ -147,7 +155,7 @@ the last `make check` and `make sweeps`, and needs matplotlib for Python 3
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input, biased near 0.4 V inside; the board's DC block must be at most 100 pF |
-| OUTP, OUTN | output | differential output to the mixer, both near VDDA - 0.6 V |
+| OUTP, OUTN | output | differential output to the mixer, both near VDDA - 0.56 V |
 | IREF | input | 50 uA into the pin; grounded inside in power-down |
 | PD | input | power-down, active high, asynchronous to CLK |
 | CLK | input | 50 MHz clock; it may keep running in power-down |
