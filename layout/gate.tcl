@@ -316,11 +316,11 @@ proc gate::parameter {line key} {
     return $value
 }
 
-# One device line for fingers in parallel: the first finger's terminals and size, widths and
-# junction geometry summed, each finger's drain and source sides taken as they face the first's
-proc gate::merge {name lines} {
-    set first [regexp -all -inline {\S+} [lindex $lines 0]]
-    lassign $first - drain gate source bulk model
+# One device line named name on gate net gate for fingers in parallel: the first finger's
+# terminals and size, widths and junction geometry summed, each finger's drain and source sides
+# taken as they face the first's
+proc gate::merge {name gate lines} {
+    lassign [regexp -all -inline {\S+} [lindex $lines 0]] - drain - source bulk model
     set sums {w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0}
     foreach line $lines {
         lassign [regexp -all -inline {\S+} $line] - d - s b
@@ -349,7 +349,7 @@ proc gate::merge {name lines} {
 # equivalent resistor, and the feed's wires and vias become resistors from the gate net.
 proc gate::add {netlist feeds} {
     lassign [read_feeds $feeds] devices elements
-    set lines [split [string map {"\n+" " "} $netlist] \n]
+    set lines [netlist_lines $netlist]
     set added {}
     dict for {name value} $devices {
         lassign $value gate model width length
@@ -386,8 +386,7 @@ proc gate::add {netlist feeds} {
             lassign $group node size ohms
             set leaf [node $gate group[incr index]]
             lappend added [format "Rg_%s_%d %s %s %.6g" $name [incr count] [node $gate $node] $leaf $ohms]
-            set merged [merge Xg_${name}_$index [lrange $fingers $taken [expr {$taken + $size - 1}]]]
-            lappend added [join [lreplace [regexp -all -inline {\S+} $merged] 2 2 $leaf] " "]
+            lappend added [merge Xg_${name}_$index $leaf [lrange $fingers $taken [expr {$taken + $size - 1}]]]
             incr taken $size
         }
     }
@@ -397,6 +396,11 @@ proc gate::add {netlist feeds} {
     }
     set end [lindex $ends 0]
     return [join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]
+}
+
+# A netlist's lines with continuation lines joined
+proc gate::netlist_lines {netlist} {
+    split [string map {"\n+" " "} $netlist] \n
 }
 
 # Netlist name of a feed node: the gate net itself, or a name under it
@@ -425,7 +429,7 @@ proc gate::feed_resistors {lines} {
 
 # A netlist's lines, continuations joined, and its feeds' resistors; a netlist without feeds fails
 proc gate::feed_lines {netlist} {
-    set lines [split [string map {"\n+" " "} $netlist] \n]
+    set lines [netlist_lines $netlist]
     set resistors [feed_resistors $lines]
     if {[dict size $resistors] == 0} {
         error "the netlist has no gate feed"

@@ -114,7 +114,7 @@ test add-merged {two fingers facing opposite ways merge with each side's junctio
 } -result {OUTN VSSCS {w=4 l=0.15 nf=2 ad=1.28 as=1.08 pd=9.58 ps=8.58}}
 
 test merge-other-nets {fingers of one group on other drain and source nets fail} -body {
-    catch {gate::merge Xg {"X0 OUTN gn VSSCS VSS m ad=1 as=1 pd=1 ps=1 w=2 l=0.15"
+    catch {gate::merge Xg gn__group1 {"X0 OUTN gn VSSCS VSS m ad=1 as=1 pd=1 ps=1 w=2 l=0.15"
         "X1 OUTP gn VSSCS VSS m ad=1 as=1 pd=1 ps=1 w=2 l=0.15"}} message
     set message
 } -result {fingers of one group on other drain and source nets: X1 OUTP gn VSSCS VSS m ad=1 as=1 pd=1 ps=1 w=2 l=0.15}
