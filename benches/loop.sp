@@ -17,8 +17,8 @@ XBTRIM 0 0 0 vddd vddd trim_in sky130_fd_sc_hd__buf_2
 * lna_analog with the loop opened at the sensing node: S is where R_F and
 * C_F return, SG the follower gate. The inductor keeps the DC loop closed
 * and the capacitor injects the test signal.
-xbias vdda 0 iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vbcg vbn vbp0 vtail pd pdb fc fcb tie tieb th thb lna_bias
-xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg lna_cmfb
+xbias vdda 0 iref pd_in csp_pd_in csn_pd_in fc_in tie_in trim_in vbcg vbn vbn vbp0 vtail vcmt vcmh pd pdb fc fcb tie tieb th thb lna_bias
+xcmfb vdda 0 vbcg vbn vtail vbp0 pd pdb fc fcb th thb outn vbp s sg vcmt vcmh lna_cmfb
 xcore vdda 0 rfin outp outn vbcg vbn vbp tie tieb th thb vdda 0 vdda lna_core
 LBRK s sg 1k
 CINJ sg inj 1

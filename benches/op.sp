@@ -35,13 +35,13 @@ let level = v(vddd)
 set level = $&level
 * VDSAT from the replica PMOS, which has M_CSP's VSG and current density,
 * because the extracted core has no device names
-print v(vdda) i(vdda) v(xdut.vbcg) i(vicsn) i(vicg) v(outp) v(outn) v(xdut.xcmfb.vcmt) v(xdut.xcmfb.vcsr)
+print v(vdda) i(vdda) v(xdut.vbcg) i(vicsn) i(vicg) v(outp) v(outn) v(xdut.vcmt) v(xdut.xcmfb.vcsr)
 + @m.xdut.xcmfb.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcmfb.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xm5.msky130_fd_pr__pfet_01v8[vdsat] > op.txt
 print @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[vgs]
 + @m.xdut.xcmfb.xsgn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[gds]
 + @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcmfb.xsgp.msky130_fd_pr__pfet_01v8_lvt[vth] > active.txt
-print v(rfin) v(outp) v(outn) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbp) v(xdut.vbp0) v(xdut.xcmfb.vcmt) v(xdut.xcmfb.vcsr) v(xdut.xcmfb.ntail)
+print v(rfin) v(outp) v(outn) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbp) v(xdut.vbp0) v(xdut.vcmt) v(xdut.xcmfb.vcsr) v(xdut.xcmfb.ntail)
 ac lin 1 1e9 1e9
 print real(v(outn)) imag(v(outn)) real(v(src)) imag(v(src)) >> op.txt
 

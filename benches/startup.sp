@@ -22,11 +22,11 @@ XDUT vdda 0 rfin outp outn iref pd_in pd_in pd_in fc_in tie_in trim_in vdda 0 vd
 
 .control
 set num_threads=1
-save outp outn xdut.xcmfb.vcmt
+save outp outn xdut.vcmt
 tran 100p 1300n uic
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata startup.dat v(outp) v(outn) v(xdut.xcmfb.vcmt)
+wrdata startup.dat v(outp) v(outn) v(xdut.vcmt)
 .endc
 .end

@@ -31,7 +31,7 @@ VHALF half 0 {vddd/2}
 
 .control
 set num_threads=1
-save outp outn ready clk pd half xdut.xana.xcmfb.vcmt i(vicsn) i(vicsp)
+save outp outn ready clk pd half xdut.xana.vcmt i(vicsn) i(vicsp)
 tran 20p 1310n
 
 * PD against the CLK pin, positive when on the intended side of the edge
@@ -45,7 +45,7 @@ print pd_after_edge_ns pd_before_edge_ns
 
 let icsn = i(vicsn)
 let icsp = i(vicsp)
-let vcmt = v(xdut.xana.xcmfb.vcmt)
+let vcmt = v(xdut.xana.vcmt)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat icsn icsp v(outp) v(outn) v(ready) vcmt

@@ -2,8 +2,8 @@
 
 .subckt lna_analog VDDA VSS RFIN OUTP OUTN IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VDDCS VSSCS VDDCG
 
-xbias VDDA VSS IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB TIE TIEB TH THB lna_bias
-xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S S lna_cmfb
+xbias VDDA VSS IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VBCG VBN VBN VBP0 VTAIL VCMT VCMH PD PDB FC FCB TIE TIEB TH THB lna_bias
+xcmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S S VCMT VCMH lna_cmfb
 xcore VDDA VSS RFIN OUTP OUTN VBCG VBN VBP TIE TIEB TH THB VDDCS VSSCS VDDCG lna_core
 
 * estimated wire loads between the blocks, from the planned floorplan; the

@@ -1,6 +1,6 @@
 * lna_bias: reference mirrors, bias diodes and control inverters
 
-.subckt lna_bias VDDA VSS IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VBCG VBN VBP0 VTAIL PD PDB FC FCB TIE TIEB TH THB
+.subckt lna_bias VDDA VSS IREF PD_IN CSP_PD_IN CSN_PD_IN FC_IN TIE_IN TRIM_IN VBCG VBN VBNC VBP0 VTAIL VCMT VCMH PD PDB FC FCB TIE TIEB TH THB
 
 * control inverters on VDDA
 XIPDBN PDB PD_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,76 +64,15 @@ XRS18 NS17 NS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS19 NS18 NS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS20 NS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
-* OUTP level
-* A second 1/10 copy of M_CG, with ten times R_CG above it (35 units) and
-* R_SRC below, carries I_CG/10 at the core's VDS, so LEVEL follows OUTP and
-* with it the OUTN level that the loop holds.
-XMCGL LEVEL VBCG NLS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XRLD1 VDDA NLD1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD2 NLD1 NLD2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD3 NLD2 NLD3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD4 NLD3 NLD4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD5 NLD4 NLD5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD6 NLD5 NLD6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD7 NLD6 NLD7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD8 NLD7 NLD8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD9 NLD8 NLD9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD10 NLD9 NLD10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD11 NLD10 NLD11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD12 NLD11 NLD12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD13 NLD12 NLD13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD14 NLD13 NLD14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD15 NLD14 NLD15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD16 NLD15 NLD16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD17 NLD16 NLD17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD18 NLD17 NLD18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD19 NLD18 NLD19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD20 NLD19 NLD20 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD21 NLD20 NLD21 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD22 NLD21 NLD22 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD23 NLD22 NLD23 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD24 NLD23 NLD24 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD25 NLD24 NLD25 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD26 NLD25 NLD26 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD27 NLD26 NLD27 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD28 NLD27 NLD28 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD29 NLD28 NLD29 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD30 NLD29 NLD30 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD31 NLD30 NLD31 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD32 NLD31 NLD32 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD33 NLD32 NLD33 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD34 NLD33 NLD34 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLD35 NLD34 LEVEL VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS1 NLS NLS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS2 NLS1 NLS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS3 NLS2 NLS3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS4 NLS3 NLS4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS5 NLS4 NLS5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS6 NLS5 NLS6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS7 NLS6 NLS7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS8 NLS7 NLS8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS9 NLS8 NLS9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS10 NLS9 NLS10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS11 NLS10 NLS11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS12 NLS11 NLS12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS13 NLS12 NLS13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS14 NLS13 NLS14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS15 NLS14 NLS15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS16 NLS15 NLS16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS17 NLS16 NLS17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS18 NLS17 NLS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS19 NLS18 NLS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRLS20 NLS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-
 * VBN: 1/20 copy of M_CSN, six of its 2 um fingers, with its drain held at
 * the OUTP level
-* The servo sets VBN so that SENSE equals LEVEL. The copy then runs at the
-* core's VDS and carries (VDDA - LEVEL)/18 units, which is 35/18 of I_CG/10,
+* The servo sets VBN so that SENSE equals VCMT. The copy then runs at the
+* core's VDS and carries (VDDA - VCMT)/18 units, which is 35/18 of I_CG/10,
 * so I_CS = 3.89 I_CG from unit ratios alone, whatever the mirror's VDS
 * dependence at L = 0.15 um. 18 units centre the nominal gain balance
 * between ss, 85 C (CS high) and ff, -40 C (CS low) with the drawn gate
 * feeds, each unit moving it by about 0.12 dB.
-XMCSR SENSE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
+XMCSR SENSE VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
 + ad=1.74 as=2.32 pd=7.74 ps=10.32
 XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX2 NX1 NX2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -160,13 +99,13 @@ XRX18 NX17 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * NMOS with low-Vt PMOS loads, and the output swings below the pair's sources.
 * Two 25 uA tails with 10 kohm between the sources: the degeneration holds the
 * loop near 60 to 90 MHz with 78 degrees of margin or more, and the pair still
-* steers its whole tail with the 0.6 V that SENSE starts above LEVEL. The
+* steers its whole tail with the 0.6 V that SENSE starts above VCMT. The
 * 3:1 mirrors at L = 0.5 um keep their poles well above that; the gain near
-* 34 dB leaves SENSE within 8 mV of LEVEL, 1.4 percent of the current.
+* 34 dB leaves SENSE within 8 mV of VCMT, 1.4 percent of the current.
 XMTA NTA VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMTB NTB VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XRDG NTA NTB VSS sky130_fd_pr__res_high_po_0p35 l=11
-XMSA NDA LEVEL NTA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSA NDA VCMT NTA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSB NDB SENSE NTB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -181,7 +120,7 @@ XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * slew helper
 * The OTA alone slews VBN at about 110 uA, and the CS current then arrives
 * 20 ns later than from a diode. This comparator adds 10 x 34 uA while SENSE is
-* above the tap 17 units over LEVEL, that is while the copy carries less than
+* above the tap 17 units over VCMT, that is while the copy carries less than
 * half its current, and is off with 0.25 V to spare once the loop has settled.
 * Low-Vt followers take both inputs down by a VGS, because with SENSE at VDDA
 * the pair's drain would otherwise sit above its load's reach at ss_cold.
@@ -193,7 +132,7 @@ XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * S_H keeps the helper off VBN until the NMOS line is released, and so off
 * the NMOS clamp in power-down. An NMOS switch, since a PMOS one at VBN's
 * level is off at ss_cold.
-XMFT VDDA NLD18 NFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFT VDDA VCMH NFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS VDDA SENSE NFS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTFT NFT VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTFS NFS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

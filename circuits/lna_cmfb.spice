@@ -1,6 +1,6 @@
 * lna_cmfb: replica-bias loop for the OUTN common mode
 
-.subckt lna_cmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S SG
+.subckt lna_cmfb VDDA VSS VBCG VBN VTAIL VBP0 PD PDB FC FCB TH THB OUTN VBP S SG VCMT VCMH
 
 * CG replica, 1/5 of the core
 * its drain VCMT is the DC level of OUTP and only feeds the OTA gate
@@ -18,8 +18,8 @@ XRC5 NC4 NC5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC6 NC5 NC6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC7 NC6 NC7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC8 NC7 NC8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRC9 NC8 NC9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
-XRC10 NC9 NC10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRC9 NC8 VCMH VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRC10 VCMH NC10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC11 NC10 NC11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC12 NC11 NC12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRC13 NC12 NC13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
