@@ -28,20 +28,25 @@ XITHBP THB TRIM_IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 XITHN TH THB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XITHP TH THB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference diode, 50 uA from the IREF pin
-* L = 0.5 um in every mirror for output resistance and matching
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* PMOS reference, 1:1
-XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference mirrors
+* L = 2 um throughout: at L = 0.5 um these four devices alone gave the CS
+* current 3.4 percent of spread with mismatch, and their VDS difference
+* moved it with the supply.
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS reference, five 8 um fingers
+XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5
++ ad=6.96 as=6.96 pd=25.74 ps=25.74
 
 * VBCG: 1/10 copy of M_CG, three of its 2 um fingers, over twenty R_SRC units
 * 2.8:1: with 0.6 V across it against the diode's 1.2 V, this mirror gives
 * 0.87 of its size ratio at tt, so the core runs at 1.29 mA. The balance is
 * set by I_CS/I_CG, so I_CG is where the CS reference's 18 units are paid
 * for: 3.2:1 ran the core at 1.46 mA and 17.8 mW with 19 units.
-XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24
++ ad=27.84 as=30.16 pd=102.96 ps=111.54
 XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -64,16 +69,15 @@ XRS18 NS17 NS18 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS19 NS18 NS19 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS20 NS19 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
-* VBN: 1/20 copy of M_CSN, six of its 2 um fingers, with its drain held at
-* the OUTP level
+* VBN: 1/10 copy of M_CSN, twelve of its 2 um fingers, with its drain held
+* at the OUTP level
 * The servo sets VBN so that SENSE equals VCMT. The copy then runs at the
-* core's VDS and carries (VDDA - VCMT)/18 units, which is 35/18 of I_CG/10,
+* core's VDS and carries (VDDA - VCMT)/9 units, which is 17.5/9 of I_CG/5,
 * so I_CS = 3.89 I_CG from unit ratios alone, whatever the mirror's VDS
-* dependence at L = 0.15 um. 18 units centre the nominal gain balance
-* between ss, 85 C (CS high) and ff, -40 C (CS low) with the drawn gate
-* feeds, each unit moving it by about 0.12 dB.
-XMCSR SENSE VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
-+ ad=1.74 as=2.32 pd=7.74 ps=10.32
+* dependence at L = 0.15 um. Two strings of 18 units make the 9, so that
+* the balance can be set in steps of about 0.06 dB.
+XMCSR SENSE VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12
++ ad=3.48 as=4.06 pd=15.48 ps=18.06
 XRX1 VDDA NX1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX2 NX1 NX2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX3 NX2 NX3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -92,30 +96,64 @@ XRX15 NX14 NX15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX16 NX15 NX16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX17 NX16 NX17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRX18 NX17 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY1 VDDA NY1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY2 NY1 NY2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY3 NY2 NY3 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY4 NY3 NY4 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY5 NY4 NY5 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY6 NY5 NY6 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY7 NY6 NY7 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY8 NY7 NY8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY9 NY8 NY9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY10 NY9 NY10 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY11 NY10 NY11 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY12 NY11 NY12 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY13 NY12 NY13 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY14 NY13 NY14 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY15 NY14 NY15 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY16 NY15 NY16 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY17 NY16 NY17 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
+XRY18 NY17 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
 * servo amplifier
 * Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The
 * inputs sit at 1.0 to 1.4 V and VBN at 0.7 to 0.85 V, so the pair is low-Vt
 * NMOS with low-Vt PMOS loads, and the output swings below the pair's sources.
-* Two 25 uA tails with 10 kohm between the sources: the degeneration holds the
-* loop near 60 to 90 MHz with 78 degrees of margin or more, and the pair still
-* steers its whole tail with the 0.6 V that SENSE starts above VCMT. The
-* 3:1 mirrors at L = 0.5 um keep their poles well above that; the gain near
-* 34 dB leaves SENSE within 8 mV of VCMT, 1.4 percent of the current.
-XMTA NTA VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XMTB NTB VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRDG NTA NTB VSS sky130_fd_pr__res_high_po_0p35 l=11
-XMSA NDA VCMT NTA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSB NDB SENSE NTB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMOA NMD NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
-XMOB VBN NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
-XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* One 25 uA tail and no degeneration: a tail mismatch across a source resistor
+* was an offset of its own. The pair is long for its offset, and the loads and
+* output mirrors stay at L = 0.5 um, so that their poles sit well above the
+* loop's crossing.
+XMT NT VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMSA NDA VCMT NT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=10.58 ps=21.16
+XMSB NDB SENSE NT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=10.58 ps=21.16
+XMLA NDA NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB NDB NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOA NMD NDA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMOB VBN NDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 pF slows VBN's rise, so the NMOS current arrives gently on the tied
 * outputs, which the PMOS line has already lifted
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* wake-up bias
+* VWAKE is VTAIL while FC is high and VSS after, so the slew helper and
+* the VBP0 sink draw nothing once the loop has taken over.
+XSWN VWAKE FC VTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWP VWAKE FCB VTAIL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWC VWAKE FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slew helper
 * The OTA alone slews VBN at about 110 uA, and the CS current then arrives
@@ -134,9 +172,9 @@ XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * level is off at ss_cold.
 XMFT VDDA VCMH NFT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS VDDA SENSE NFS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTFT NFT VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTFS NFS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTH NHS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFT NFT VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTFS NFS VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTH NHS VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHA VDDA NFT NHS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMHB NHD NFS NHS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -147,13 +185,14 @@ XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * while the CS current follows I_CG, so it sits 50 to 80 mV above the loop's
 * VBP at tt and ss_cold, and the loop takes that up once fc falls. The 1/5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
-XMNBP VBP0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
+XMNBP VBP0 VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
 + ad=10.15 as=15.23 pd=36.16 ps=54.24
 XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
 + ad=12.76 as=13.34 pd=56.76 ps=59.34
 
 * VTAIL: own diode, keeps pin noise off the OTA tails, 50 uA
-XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10
++ ad=11.6 as=13.92 pd=42.9 ps=51.48
 XMNT VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * power-down clamps

@@ -41,12 +41,12 @@ XRS8 NS7 NS8 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS9 NS8 NS9 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS10 NS9 VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
-* CS replica, 1/5 of M_CSN and M_CSP at the core's VDS, with the core's finger
-* widths, because the kit's models are binned by width
-XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24
-+ ad=6.96 as=7.54 pd=30.96 ps=33.54
-XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
-+ ad=12.76 as=13.34 pd=56.76 ps=59.34
+* CS replica, 1/20 of M_CSN and M_CSP at the core's VDS, with the core's
+* finger widths, because the kit's models are binned by width
+XMNR VCSR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
++ ad=1.74 as=2.32 pd=7.74 ps=10.32
+XMPR VCSR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=11
++ ad=3.48 as=3.48 pd=15.48 ps=15.48
 
 * core trim path
 * S follows VCSR above 1/(2 pi R_F C_F), near 1.6 MHz, and OUTN at DC, so
@@ -107,8 +107,9 @@ XM4 VBP NDIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.5
 * only 0.17 V at ss, -40 C and low resistance, so M5 and its diode are wide
 * for a VDSAT of 75 to 105 mV.
 XM5 NTAIL VTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=41.16 ps=61.74
-XMTP VTP VTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=41.16 ps=61.74
-XMTN VTP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTP VTP VTP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2
++ ad=5.8 as=11.6 pd=20.58 ps=41.16
+XMTN VTP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTP VTP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dominant pole, referred to VDDA like the PMOS gates; 3 pF, because
