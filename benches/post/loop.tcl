@@ -3,10 +3,15 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 wave::main loop {
-    set options [wave::options $argv {re "" im "" return "" drive ""}]
+    set options [wave::options $argv {re "" im "" return "" drive "" prefix ""}]
     set positional [dict get $options {}]
     if {[llength $positional] != 1} {
-        error "usage: loop.tcl FILE (--re COL --im COL | --return V --drive V)"
+        error "usage: loop.tcl FILE (--re COL --im COL | --return V --drive V) \[--prefix WORD\]"
+    }
+    # A bench that judges two loops names each one's figures WORD_pm_deg and so on.
+    set prefix [dict get $options prefix]
+    if {$prefix ne "" && ![regexp {^[a-z][a-z0-9]*(_[a-z0-9]+)*$} $prefix]} {
+        error "prefix \"$prefix\" is not a lower-case word such as active or charge"
     }
     set ratio [expr {[dict get $options return] ne "" || [dict get $options drive] ne ""}]
     foreach key [expr {$ratio ? {return drive} : {re im}}] {
@@ -88,6 +93,14 @@ wave::main loop {
                 [lindex $frequencies end]]
     } else {
         lappend figures gain_margin_db [expr {-20.0 * [wave::at $log_frequency $log_magnitude $inversion]}]
+    }
+
+    if {$prefix ne ""} {
+        set named {}
+        foreach {name value} $figures {
+            lappend named ${prefix}_$name $value
+        }
+        set figures $named
     }
     wave::figures $figures
 }
