@@ -29,24 +29,25 @@ XITHN TH THB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XITHP TH THB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference mirrors
-* L = 2 um throughout: at L = 0.5 um these four devices alone gave the CS
-* current 3.4 percent of spread with mismatch, and their VDS difference
-* moved it with the supply.
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4
+* Long devices for matching: at L = 0.5 um the four reference devices gave
+* the CS current 3.4 percent of spread with mismatch, and their VDS
+* difference moved it with the supply. L stays at 2 and 1 um, because
+* VPREF and VBCG must come up within the charge cycles (at L = 2 um on the
+* PMOS side VPREF took 200 ns).
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* PMOS reference, five 8 um fingers
-XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5
+XMNPR VPREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS reference, five 8 um fingers, 50 uA
+XMPREF VPREF VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5
 + ad=6.96 as=6.96 pd=25.74 ps=25.74
 
 * VBCG: 1/10 copy of M_CG, three of its 2 um fingers, over twenty R_SRC units
-* 2.8:1: with 0.6 V across it against the diode's 1.2 V, this mirror gives
-* 0.87 of its size ratio at tt, so the core runs at 1.29 mA. The balance is
-* set by I_CS/I_CG, so I_CG is where the CS reference's 18 units are paid
-* for: 3.2:1 ran the core at 1.46 mA and 17.8 mW with 19 units.
-XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24
-+ ad=27.84 as=30.16 pd=102.96 ps=111.54
+* 2.4:1 runs the core at 1.20 mA. That is 7 percent below the 1.29 mA of
+* the revision before, and with I_CS following it pays for the 1/10 servo
+* copy within the 14 mW budget.
+XMPCG VBCG VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12
++ ad=13.92 as=16.24 pd=51.48 ps=60.06
 XMCGR VBCG VBCG NCGS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XRS1 NCGS NS1 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 XRS2 NS1 NS2 VSS sky130_fd_pr__res_high_po_5p73 l=0.9
@@ -146,27 +147,28 @@ XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * wake-up bias
-* VWAKE is VTAIL while FC is high and VSS after, so the slew helper and
-* the VBP0 sink draw nothing once the loop has taken over.
-XSWN VWAKE FC VTAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWP VWAKE FCB VTAIL VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VWAKE is a diode of its own at the VTAIL current while FC is high and VSS
+* after, so the slew helper and the VBP0 sink draw nothing once the loop has
+* taken over. Passing VTAIL through a switch instead left VWAKE 0.1 V short
+* at ss_cold, and the preset too weak.
+XMPW NWP VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5
++ ad=6.96 as=6.96 pd=25.74 ps=25.74
+XSWP VWAKE FCB NWP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNW VWAKE VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSWC VWAKE FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slew helper
-* The OTA alone slews VBN at about 110 uA, and the CS current then arrives
-* 20 ns later than from a diode. This comparator adds 10 x 34 uA while SENSE is
-* above the tap 17 units over VCMT, that is while the copy carries less than
-* half its current, and is off with 0.25 V to spare once the loop has settled.
+* The OTA alone slews VBN at 25 uA, far too slowly for the charge cycles.
+* This comparator adds 10 x 34 uA while SENSE is above VCMH, the replica's
+* half tap, that is while the copy carries less than half its current. Its
+* tails sit on VWAKE, so it is off once FC falls.
 * Low-Vt followers take both inputs down by a VGS, because with SENSE at VDDA
 * the pair's drain would otherwise sit above its load's reach at ss_cold.
 * The sensing device is a quarter of the tap's for about 50 mV more offset,
-* which keeps the helper's leakage into VBN under 0.8 uA at ff_hot.
-* The 2 and 20 um mirror at L = 0.5 um turns off within a nanosecond or two
-* and leaks ten times less than one at 0.35 um, whose 3 uA moved I_CS by
-* 3 percent at ff_hot.
+* which keeps the helper's leakage into VBN low until FC falls.
 * S_H keeps the helper off VBN until the NMOS line is released, and so off
 * the NMOS clamp in power-down. An NMOS switch, since a PMOS one at VBN's
 * level is off at ss_cold.
@@ -181,18 +183,20 @@ XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 XMOH NHP NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBP0: 1/5 copy of M_CSP at 700 uA, the open-loop preset. It follows IREF
-* while the CS current follows I_CG, so it sits 50 to 80 mV above the loop's
-* VBP at tt and ss_cold, and the loop takes that up once fc falls. The 1/5
+* VBP0: 1/5 copy of M_CSP at 900 uA, the open-loop preset, on VWAKE so it
+* runs only while FC is high. 900 uA is a fifth of the CS current at
+* ss_cold, so VBP0 sits near the loop's VBP and the trim has little left to
+* take up once FC falls. At 700 uA it sat 90 mV high, and with the 1/20
+* replica the slower loop then settled the CS current after READY. The 1/5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
-XMNBP VBP0 VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=4
-+ ad=10.15 as=15.23 pd=36.16 ps=54.24
+XMNBP VBP0 VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=6
++ ad=13.05 as=17.4 pd=46.74 ps=62.32
 XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
 + ad=12.76 as=13.34 pd=56.76 ps=59.34
 
 * VTAIL: own diode, keeps pin noise off the OTA tails, 50 uA
-XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10
-+ ad=11.6 as=13.92 pd=42.9 ps=51.48
+XMPT VTAIL VPREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5
++ ad=6.96 as=6.96 pd=25.74 ps=25.74
 XMNT VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * power-down clamps
@@ -205,7 +209,7 @@ XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * cycle before the NMOS line. The tied outputs then rise toward VDDA and come
 * down to their level as the NMOS current arrives, rather than fall to
 * 0.4 V while the NMOS line wins the race. The NMOS clamp holds against the
-* servo's 110 uA, and the PMOS clamp against its running 700 uA diode.
+* servo and its helper, and the PMOS clamp against its running 900 uA diode.
 XSBN VBN CSNPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBP VBP0 CSPPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
