@@ -120,10 +120,10 @@ XRY18 NY17 SENSE VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 * Symmetrical OTA with its output on VBN, so C_VBN is the dominant pole. The
 * inputs sit at 1.0 to 1.4 V and VBN at 0.7 to 0.85 V, so the pair is low-Vt
 * NMOS with low-Vt PMOS loads, and the output swings below the pair's sources.
-* One 25 uA tail and no degeneration: a tail mismatch across a source resistor
-* was an offset of its own. The pair is long for its offset, and the loads and
-* output mirrors stay at L = 0.5 um, so that their poles sit well above the
-* loop's crossing.
+* One 25 uA tail and no degeneration, because a tail mismatch across a source
+* resistor was an offset of its own. The pair is long and wide for its offset.
+* The loads and 2:1 output mirrors stay at L = 0.5 um, so that their poles
+* sit above the crossing (56 to 117 MHz).
 XMT NT VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMSA NDA VCMT NT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2
@@ -143,8 +143,12 @@ XMND NMD NMD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 XMNO VBN NMD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 pF slows VBN's rise, so the NMOS current arrives gently on the tied
-* outputs, which the PMOS line has already lifted
-XCVBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* outputs, which the PMOS line has already lifted. One unit in series puts
+* a zero near 300 MHz: without it the margin was 64 degrees at ff_cold, and
+* 1:1 mirrors in its place left VBN too slow to settle before READY at
+* ss_cold.
+XCVBN NCV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRCV VBN NCV VSS sky130_fd_pr__res_high_po_5p73 l=0.9
 
 * wake-up bias
 * VWAKE is a diode of its own at the VTAIL current while FC is high and VSS
@@ -161,7 +165,7 @@ XSWC VWAKE FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slew helper
-* The OTA alone slews VBN at 25 uA, far too slowly for the charge cycles.
+* The OTA alone slews VBN at 12.5 uA, far too slowly for the charge cycles.
 * This comparator adds 10 x 34 uA while SENSE is above VCMH, the replica's
 * half tap, that is while the copy carries less than half its current. Its
 * tails sit on VWAKE, so it is off once FC falls.
