@@ -17,7 +17,7 @@ We size for output balance, A_CS = gm' R_CG, rather than for full noise
 cancelling, which would need more CS gain. Balance is measured at the
 output, and the residual costs little noise. The CS pair is the largest
 noise source after the source itself, so it takes the current that the
-power row leaves: 5.0 mA at tt, in a 240 um M_CSN and a 440 um M_CSP,
+power budget leaves: 4.7 mA at tt, in a 240 um M_CSN and a 440 um M_CSP,
 both drawn in 2 um fingers for a small gate resistance (below).
 A wider PMOS adds gm at the same current, and beyond 450 um its input
 capacitance costs more S11 at 2 GHz than it saves noise. On the schematic
@@ -40,13 +40,12 @@ in lna_bias. The CG replica in lna_cmfb is a 1/5 copy over five times
 R_CG and R_SRC, so its drain VCMT tracks the DC level of OUTP.
 
 M_CSN's gate line VBN is not a mirror's diode, whose VDS would differ
-from the core's. A servo in lna_bias sets VBN so that a 1/20 copy of
-M_CSN (six of its 2 um fingers), its drain held at LEVEL (the OUTP level
-from a second 1/10 CG copy over ten times R_CG), carries (VDDA - LEVEL)
-over 18 units, which is 35/18 of I_CG/10. So I_CS = 3.89 I_CG from unit
-ratios, and the op bench reads I_CS from 4.39 to 5.58 mA over the
-corners against 5.01 mA at tt, with I_CG 1.15 to 1.43 mA against 1.29
-(rows ics and cs_cg_ratio). The CS replica (1/5 of
+from the core's. A servo in lna_bias sets VBN so that a 1/10 copy of
+M_CSN (twelve of its 2 um fingers), its drain held at VCMT, carries
+(VDDA - VCMT) over 9 units (two strings of 18), which is 17.5/9 of
+I_CG/5. So I_CS = 3.89 I_CG from unit ratios. The op bench reads I_CS from
+4.32 to 5.03 mA over the corners against 4.68 mA at tt, with I_CG 1.11 to
+1.29 mA against 1.20 (rows ics and cs_cg_ratio). The CS replica (1/20 of
 M_CSN and M_CSP, with the core's finger widths) drives the OTA through
 the sensing node S, and the OTA drives VBP until S equals VCMT. The core
 PMOS takes VBP through R_BP, so both outputs sit near VDDA - I_CG R_CG.
@@ -548,6 +547,89 @@ passives stays as rows of the project's own for start-up, loop margin
 and the closed-loop step. Earlier crossing runs on this design's way
 found the READY failures that are noted below.
 
+Bias and its spread
+-------------------
+
+The bias was cut to what the running macro needs, and its spread was
+budgeted by contributor. A DC-match run of our own (a gate offset on
+each MOS in turn, weighted by the kit's sigma for that device's size)
+named the contributors at tt. The kit's mismatch is a draw per device
+scaled by 1/sqrt(WL), with no term for position, so only area and
+offset help.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor to sigma(I_CS)/I_CS at tt
+     - Before
+     - Now
+   * - Servo's copy of M_CSN (1/20, then 1/10)
+     - 3.8 %
+     - 2.7 %
+   * - Servo OTA (degenerated pair, then one tail, no degeneration)
+     - 3.9 %
+     - 1.5 %
+   * - Reference mirrors (L = 0.5 um, then 2 and 1 um)
+     - 3.2 %
+     - 1.1 %
+   * - VBCG diode, 1/10 of M_CG
+     - 0.9 %
+     - 1.1 %
+   * - LEVEL copy, then the CG replica's VCMT
+     - 1.3 %
+     - 0.8 %
+   * - M_CSN itself
+     - 0.9 %
+     - 0.9 %
+   * - Sum of the MOS
+     - 6.5 %
+     - 3.6 %
+
+With the resistors the 300-sample figure is 3.8 % and the row's 20
+samples read 4.5 %, against 2.5 %. The copy must run at M_CSN's length
+and current density, so its sigma falls only with the square root of its
+current, and a copy that meets the budget costs more than the 14 mW row
+allows. That row and the CS current with mismatch at ss_cold and ff_hot
+stand in signoff/pending, with three attempts in doc/attempts.
+
+The currents at tt, VDDA only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - Core, I_CS and I_CG
+     - 4.68 and 1.20 mA
+   * - IREF diode and the PMOS reference
+     - 50 and 50 uA
+   * - VTAIL diode
+     - 50 uA
+   * - VBCG diode (1/10 of M_CG)
+     - 120 uA
+   * - CG replica (1/5, VCMT and the servo's level)
+     - 240 uA
+   * - CS replica (1/20)
+     - 230 uA
+   * - Servo's copy (1/10)
+     - 470 uA
+   * - Servo OTA and the CMFB OTA
+     - 75 and about 85 uA
+   * - VBP0 preset (900 uA) and slew helper
+     - only while FC is high
+
+The VBP0 sink and the slew helper sit on VWAKE, a diode of their own
+that runs only while FC is high, so they stop once the loop takes over
+and come back with PD as FC does. The servo reads VCMT, the CG replica's
+drain, in place of a LEVEL copy of its own, and the helper reads the
+replica's half tap VCMH. The copy's gate is the port VBNC, which
+lna_analog joins to VBN, so the servo bench can open the loop there.
+The servo is one 25 uA tail, a long low-Vt pair and 2:1 mirrors at
+L = 0.5 um, with one unit in series with C_VBN for a zero near 300 MHz.
+The core runs 7 % lower than before (VBCG mirror 2.4:1), which pays for
+the 1/10 copy. In single runs the lowest gain fell 0.27 dB (ss_hot), S11
+improved 0.15 dB (ff_cold) and NF rose 0.06 dB (ss_hot).
+
 Failures met and their fixes
 ----------------------------
 
@@ -901,3 +983,28 @@ Nominal balance after the redraw
    imbalance read 1.33 dB at ff, 1.98 V, -40 C against the 1.0 dB row,
    the CS path low. 18 units and a smaller CG current centre it (see
    Gate resistance).
+
+Reference node too slow at wake-up
+   With the PMOS reference mirrors at L = 2 um, VPREF took about 200 ns
+   to come down at ss_cold through 5 pF of gate, so VBCG and the CS lines
+   came up after READY. They are at L = 1 um now and the NMOS pair at
+   L = 2 um, with VPREF down within 20 ns.
+
+Wake bias through a switch
+   VWAKE was first VTAIL passed through a transmission gate. At ss_cold
+   it sat 0.1 V under VTAIL while it charged the 70 um sink's gate, the
+   VBP0 preset was too weak and OUTN fell to 0.74 V. VWAKE is now a diode
+   of its own, fed while FC is high.
+
+Preset left for a slower loop
+   With the 1/20 CS replica the CMFB loop is four times slower, and a
+   VBP0 preset 90 mV above the loop's VBP settled the CS current 350 ns
+   after release at ss_cold. The preset sink is 900 uA now (a fifth of
+   I_CS at ss_cold), and READY comes 14 ns after settling there.
+
+Servo margin without degeneration
+   The servo without its source resistor crossed at 109 MHz with 64
+   degrees at ff_cold. A longer pair cost margin (58 degrees), and 1:1
+   mirrors left VBN too slow at ss_cold. One unit in series with C_VBN
+   gives 84 degrees or more at every corner.
+

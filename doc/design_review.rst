@@ -7,8 +7,9 @@ the plan was changed for every finding. The second (C1 to C3) came after
 the first circuit, and each case was then run on it where a bench could
 show it. The table gives the case as found, what was done and which bench
 or row now covers it. The findings on the drawn core and on the revised
-plan that the robust-core revision answered (D1 to D5, G4), and the
-findings on its gate resistance (E1, P1), have their own tables below.
+plan that the robust-core revision answered (D1 to D5, G4), the
+findings on its gate resistance (E1, P1) and those on its bias (E2 to
+E6, P2, P3) have their own tables below.
 
 .. list-table::
    :header-rows: 1
@@ -383,3 +384,91 @@ named in the README.
      - noise bench, rows rg_m_csn and rg_m_csp (at most 5 ohm) and
        rg_m_cg (at most 20 ohm); the figures beside each device in
        layout/lna_core.tcl
+
+Bias of the robust core
+-----------------------
+
+The same review read the robust core's CI samples and its bias branch by
+branch (E2 to E6), and the review of the plan that followed costed the
+copy and its place (P2, P3). The figures below are from single bench
+runs with ``signoff sim signoff/iris_lna.toml BENCH`` on the extracted
+core with its gate feeds, at the corners named, on commit 27bf73c
+(S_BN figures on the commit that redrew it); the whole CI run that
+judges every row at every corner is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E2
+     - The op bench's 20 samples read I_CS from 4.15 to 4.94 mA at tt
+       and outside the ics row at ss_cold and ff_hot, because the rows
+       held only without mismatch.
+     - rows fail in CI's own samples
+     - A DC-match run of our own (each gate offset in turn, weighted by
+       the kit's sigma) named the contributors. The reference mirrors
+       went to L = 2 and 1 um (3.2 to 1.1 percent), the servo lost its
+       source degeneration (3.9 to 1.5 percent) and the copy went to
+       1/10 (3.8 to 2.7 percent). I_CS now spreads 3.8 percent in 300
+       samples at tt and 4.5 percent in the row's 20, against 2.5.
+     - op bench, rows ics_mismatch and cs_cg_ratio_mismatch (20 samples,
+       every corner) and ics_spread (sigma over mean, tt); ics_spread and
+       ics_mismatch stand in signoff/pending with three attempt records
+       in doc/attempts
+   * - E3
+     - A third of the active power was bias, and VBP0's sink and the
+       slew helper ran after READY though they serve only the wake-up.
+     - no room for the gain step
+     - Both sit on VWAKE, a diode that runs only while FC is high, so
+       they stop once the loop takes over and come back with PD like
+       the sequencer's other outputs. The LEVEL copy went (the servo
+       reads the CG replica's VCMT), the CS replica is 1/20 and the
+       core runs 7 percent lower. Power reads 13.2 mW at tt and at most
+       13.9 mW in 20 samples.
+     - power bench, row power_active (at most 14 mW, tt) and the power
+       row at every corner; op bench, row power_active_mismatch; wake
+       bench (both PD phases) and pdown bench
+   * - E4
+     - The VBN servo is a feedback amplifier that no bench showed.
+     - a loop unshown
+     - A loop bench opened at the copy's gate (VBNC, its own port of
+       lna_bias) in the active and the charge state. With the new servo
+       a unit in series with C_VBN keeps the margin at 84 degrees or
+       more at every corner.
+     - servo bench, rows servo_pm and servo_pm_charge (at least 60
+       degrees, every corner) and both with 20 samples at ss_cold
+   * - E5
+     - S_BN read 0.41 kohm at tt and 4.9 kohm at ss_cold, about R_BN
+       itself, so it did not short R_BN while the CS lines charged.
+     - the charge-state short is not one
+     - S_BN_FIX
+     - op bench, rows s_bn_ron and s_bn_ron_mismatch (at most three times
+       the tt figure), s_bn_overdrive and s_bn_overdrive_mismatch
+   * - E6
+     - The plan's 0.5 dB balance goal stood in signoff/pending with prose
+       where signoff reads the paths of attempt records.
+     - the run ended OPEN with an error item
+     - The goal is a stretch row, printed and gating nothing, and has
+       left the pending list.
+     - balance bench, row balance_gain_nominal_goal (stretch)
+   * - P2
+     - A copy inside the array changes no simulated sample, and a copy
+       large enough alone for 1.5 percent breaks 14 mW.
+     - a budget not reachable as written
+     - Budgeted by contributor as above. With the copy at 1/10 the
+       budget is out of reach within 14 mW, since the copy alone gives
+       2.7 percent. A 1/5 copy read 3.1 percent in 300 samples and broke
+       the power row.
+     - rows ics_spread and power_active_mismatch; doc/attempts
+   * - P3
+     - A copy inside the core shares the ammeters' source strap and
+       leaves no gate at which to open the servo.
+     - I_CS rows read high, servo bench impossible
+     - The copy stays in lna_bias, with its gate on its own port.
+     - servo bench; the ics rows read the core's own CS pins
+

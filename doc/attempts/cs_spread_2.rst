@@ -1,7 +1,8 @@
 CS current spread, attempt 2: the servo's copy at 1/5
 =====================================================
 
-Circuit: attempt 1 with the copy at 1/5 (24 fingers, 1.0 mA) over 4.5 units (four strings of 18).
+Circuit: commit 08eb420, which differs from attempt 1 only in the servo's series unit on C_VBN (no DC
+figure moves), with the copy at 1/5 (24 fingers, 1.0 mA) over 4.5 units (four strings of 18).
 Not committed as a design, since it breaks the power budget.
 
 Runs: ``signoff sim signoff/iris_lna.toml op --corner C --samples 20`` at tt, ss_cold and ff_hot,

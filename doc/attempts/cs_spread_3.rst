@@ -1,7 +1,7 @@
 CS current spread, attempt 3: the VBCG diode at 1/5
 ===================================================
 
-Circuit: attempt 1 with the VBCG diode at 1/5 of M_CG (six 2 um fingers over 10 units) and its PMOS
+Circuit: commit 08eb420 (as in attempt 2) with the VBCG diode at 1/5 of M_CG (six 2 um fingers over 10 units) and its PMOS
 mirror doubled (24 fingers, 240 uA), the copy back at 1/10. Not committed as a design.
 
 Runs: ``signoff sim signoff/iris_lna.toml op --corner tt --samples 20`` and ``--samples 300``, on the
