@@ -21,10 +21,10 @@ XPROBEP outn probe_p outn vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35
 BPROBEBN probe_vbn 0 v=v(xdut.vbn)
 VPROBEBN probe_bn 0 0
 VPROBEBNP probe_bnp 0 {vdd}
-XPROBEBN probe_vbn probe_bn probe_vbn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPROBEBNP probe_vbn probe_bnp probe_vbn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPROBEBN probe_vbn probe_bn probe_vbn 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPROBEBNP probe_vbn probe_bnp probe_vbn vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .control
 set num_threads=1

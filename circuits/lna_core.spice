@@ -73,19 +73,29 @@ XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * settles with C_CP on VBP directly rather than behind R_BP. They cannot
 * hold a gate that RFIN pushes past its line, so the sequencer keeps the
 * CS lines down until RFIN has settled.
-* 4 and 5 um: the channel charge that a switch leaves on its gate line as
-* the trim takes over is a current step, 5% for a 10 um S_BN
-* S_BN is a transmission gate of low-Vt devices: VBN sits near 0.84 V at
+* S_BP is 5 um, because the channel charge that a switch leaves on its
+* gate line as the trim takes over is a current step, 5% for a 10 um S_BN
+* S_BN is a transmission gate of low-Vt devices. VBN sits near 0.87 V at
 * ss, -40 C, where a standard-Vt NMOS had no overdrive and GN lagged VBN by
 * 3 mV at the trim hand-over, 40 mV on OUTN that settled after READY. The
-* low-Vt NMOS is still at threshold there, so the low-Vt PMOS (0.14 V of
-* overdrive at 1.62 V) carries it, and the two channel charges cancel in
-* part. The op bench prints its overdrive and on-resistance in the charge
-* state.
-XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSBNP VBN THB GN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-Vt NMOS is still at threshold there, so the PMOS carries the switch.
+* The op bench prints its overdrive and on-resistance in the charge state.
+* The PMOS is 30 um in six 5 um fingers. Its conductance falls only 1.5
+* times from tt to ss, -40 C, so Ron there is about 0.9 kohm, a sixth of
+* R_BN, where the 4 um pair gave 5.7 kohm.
+* The NMOS is 5 um at L = 0.5 um. A long channel holds more charge for
+* the same conductance, so it cancels the PMOS's channel charge at tt
+* (about 0.3 mV left on GN) while carrying under half of the tt
+* conductance. Ron at ss, -40 C is then 2.2 times the tt figure, against
+* 12 times for the 4 um pair at L = 0.15 um.
+* THB rises about 0.25 ns before TH falls, so the PMOS's charge reaches GN
+* first. The CS current spikes for about 0.2 ns at the hand-over, 7% at
+* ff, 85 C, and the wake bench reads its settling at that edge. The pair
+* also loads GN a little more, 0.02 dB of CS gain.
+XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSBNP VBN THB GN VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
 * S_BP is a transmission gate, because GP comes down from VDDA, where an
 * NMOS switch is off
 XSBPN VBP TH GP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15

@@ -18,7 +18,9 @@ set out_finger 10
 set outn_fingers 2
 set outp_fingers 4
 set outp_length 0.35
-set bn_switch_width 4
+set bn_switch_width 5
+set bn_switch_length 0.5
+set bn_switch_fingers 6
 set bp_switch_width 5
 set unit_width 5.73
 set unit_length 0.9
@@ -679,38 +681,37 @@ foreach track {VSS1 OUTP VSS2 OUTN VSS3 NCS} {
     lappend span($track) [expr {$room_left + $room_width}]
 }
 
-# Switches: S_BN and S_BP, each an NMOS and a PMOS
+# Switches: S_BN and S_BP, each an NMOS and a PMOS, gates fed from above
 set y $cs_row
 set x [expr {$room_left + $room_width + 5}]
-foreach {name device length source drain gate size} {
-    s_bn nfet_01v8_lvt 0.15 VBN GN TH bn
-    s_bnp pfet_01v8_lvt 0.35 VBN GN THB bn
-    s_bpn nfet_01v8 0.15 VBP GP TH bp
-    s_bpp pfet_01v8 0.15 VBP GP THB bp
-} {
-    set switch_width [set ${size}_switch_width]
-    set half [expr {$switch_width / 2.0}]
+foreach {name device length fingers source drain gate width} [list \
+    s_bn nfet_01v8_lvt $bn_switch_length 1 VBN GN TH $bn_switch_width \
+    s_bnp pfet_01v8_lvt 0.35 $bn_switch_fingers VBN GN THB $bn_switch_width \
+    s_bpn nfet_01v8 0.15 1 VBP GP TH $bp_switch_width \
+    s_bpp pfet_01v8 0.15 1 VBP GP THB $bp_switch_width] {
+    set half [expr {$width / 2.0}]
+    set pitch [pitch $length]
+    # Taps at the strap ends, clear of the gate drop
+    set edge [expr {$fingers * $pitch / 2.0}]
+    set reach [expr {max($edge - 0.1, 1.1)}]
+    put $name $device $x $y w $width l $length nf $fingers guard 1 viagb 100
     if {[string match nfet* $device]} {
         set contact 0.16
-        put $name $device $x $y w $switch_width l $length nf 1 guard 1 viagb 100
         rect m1 [expr {$x - 0.4}] [expr {$rail_high - 0.1}] [expr {$x + 0.4}] [expr {$y - $half - 0.8}]
     } else {
         set contact 0.205
-        put $name $device $x $y w $switch_width l $length nf 1 guard 1 viagb 100
-        rect m1 [expr {$x - 0.4}] [expr {$y - $half - 1.5}] [expr {$x + 2.8}] [expr {$y - $half - 0.8}]
-        stack [expr {$x + 2.5}] [expr {$y - $half - 1.15}] 1 3
-        drop VDDA [expr {$x + 2.5}] [expr {$y - $half - 1.15}]
+        set well_x [expr {$x + $reach + 1.4}]
+        rect m1 [expr {$x - 0.4}] [expr {$y - $half - 1.5}] [expr {$well_x + 0.3}] [expr {$y - $half - 0.8}]
+        stack $well_x [expr {$y - $half - 1.15}] 1 3
+        drop VDDA $well_x [expr {$y - $half - 1.15}]
     }
-    rect m2 [expr {$x - 1.5}] [expr {$y - $half + 0.2}] [expr {$x + 0.4}] [expr {$y - 0.4}]
-    rect m2 [expr {$x - 0.4}] [expr {$y + 0.4}] [expr {$x + 1.5}] [expr {$y + $half - 0.2}]
-    set shift [expr {($length - 0.15) / 2.0}]
-    rect via1 [expr {$x - 0.37 - $shift}] [expr {$y - $half + 0.3}] [expr {$x - 0.11 - $shift}] [expr {$y - 0.5}]
-    rect via1 [expr {$x + 0.11 + $shift}] [expr {$y + 0.5}] [expr {$x + 0.37 + $shift}] [expr {$y + $half - 0.3}]
-    tap $source [expr {$x - 1.1}] [expr {$y - $half + 0.4}]
-    tap $drain [expr {$x + 1.1}] [expr {$y + $half - 0.8}]
+    set strap_reach [expr {$reach + 0.1 - $edge}]
+    straps $x $y $width $fingers $pitch $strap_reach $strap_reach
+    gates $x $y $width $fingers $pitch $contact $x 1
+    # A one-finger bottom bar alone is under metal1's minimum area
     rect m1 [expr {$x - 0.145}] [expr {$y - $half - $contact - 0.3}] [expr {$x + 0.145}] [expr {$y - $half - $contact}]
-    rect m1 [expr {$x - 0.4}] [expr {$y + $half + $contact}] [expr {$x + 0.4}] [expr {$y + $half + $contact + 0.9}]
-    stack $x [expr {$y + $half + $contact + 0.45}] 1 3
+    tap $source [expr {$x - $reach}] [expr {$y - $half + 0.4}]
+    tap $drain [expr {$x + $reach}] [expr {$y + $half - 0.8}]
     drop $gate $x [expr {$y + $half + $contact + 0.45}]
     set x [expr {$x + 6}]
 }
