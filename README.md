@@ -25,7 +25,7 @@ from power-down and raises READY.
           VSS
 
   lna_cmfb: CG replica (VCMT), CS replica (VCSR) and OUTN through R_F, C_F -> OTA -> VBP
-  lna_bias: IREF, VBCG from a CG copy, VBN servoed on a 1/20 M_CSN copy, VBP0, OTA tail, clamps
+  lna_bias: IREF, VBCG from a CG copy, VBN servoed on a 1/10 M_CSN copy, VBP0 and VWAKE while FC, OTA tail, clamps
   lna_seq:  PD, CLK, RST_N -> kit clock gate -> synchroniser and step counter
             -> bias_pd, csp_pd, csn_pd, fc, tie, trim_hold, READY
 ```
