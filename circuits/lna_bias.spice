@@ -187,14 +187,15 @@ XMLH NHD NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 XMOH NHP NHD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSH NHP CSNPDB VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBP0: 1/5 copy of M_CSP at 900 uA, the open-loop preset, on VWAKE so it
-* runs only while FC is high. 900 uA is a fifth of the CS current at
-* ss_cold, so VBP0 sits near the loop's VBP and the trim has little left to
-* take up once FC falls. At 700 uA it sat 90 mV high, and with the 1/20
-* replica the slower loop then settled the CS current after READY. The 1/5
+* VBP0: 1/5 copy of M_CSP at 1.0 mA, the open-loop preset, on VWAKE so it
+* runs only while FC is high. That is a little over a fifth of the CS
+* current at ss_cold, so VBP0 sits near the loop's VBP and the trim has
+* little left to take up once FC falls. At 700 uA it sat 90 mV high, and
+* with the 1/20 replica the slower loop then settled the CS current after
+* READY; at 900 uA the wider S_BN brought that back at ss_cold. The 1/5
 * scale is for speed: this sink alone pulls VBP and C_CC down from VDDA.
-XMNBP VBP0 VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=6
-+ ad=13.05 as=17.4 pd=46.74 ps=62.32
+XMNBP VBP0 VWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=6
++ ad=14.5 as=19.3333 pd=51.74 ps=68.9867
 XMPBP VBP0 VBP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44
 + ad=12.76 as=13.34 pd=56.76 ps=59.34
 
@@ -213,7 +214,7 @@ XSPR VPREF PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * cycle before the NMOS line. The tied outputs then rise toward VDDA and come
 * down to their level as the NMOS current arrives, rather than fall to
 * 0.4 V while the NMOS line wins the race. The NMOS clamp holds against the
-* servo and its helper, and the PMOS clamp against its running 900 uA diode.
+* servo and its helper, and the PMOS clamp against its running 1 mA diode.
 XSBN VBN CSNPD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSBP VBP0 CSPPDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

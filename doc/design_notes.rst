@@ -615,7 +615,7 @@ The currents at tt, VDDA only:
      - 470 uA
    * - Servo OTA and the CMFB OTA
      - 75 and about 85 uA
-   * - VBP0 preset (900 uA) and slew helper
+   * - VBP0 preset (1.0 mA) and slew helper
      - only while FC is high
 
 The VBP0 sink and the slew helper sit on VWAKE, a diode of their own
@@ -999,12 +999,30 @@ Wake bias through a switch
 Preset left for a slower loop
    With the 1/20 CS replica the CMFB loop is four times slower, and a
    VBP0 preset 90 mV above the loop's VBP settled the CS current 350 ns
-   after release at ss_cold. The preset sink is 900 uA now (a fifth of
-   I_CS at ss_cold), and READY comes 14 ns after settling there.
+   after release at ss_cold. A 900 uA sink (a fifth of I_CS at ss_cold)
+   put READY 14 ns after settling there, and once the wider S_BN was in,
+   43 ns before it, because the PMOS current then lagged the NMOS. The
+   sink is 1.0 mA now, and READY comes 11.6 ns after settling at ss_cold.
 
 Servo margin without degeneration
    The servo without its source resistor crossed at 109 MHz with 64
    degrees at ff_cold. A longer pair cost margin (58 degrees), and 1:1
    mirrors left VBN too slow at ss_cold. One unit in series with C_VBN
    gives 84 degrees or more at every corner.
+
+S_BN open at ss_cold
+   S_BN, a 4 um low-Vt pair, read 0.41 kohm at tt and 4.9 kohm at
+   ss_cold, about R_BN itself, because the low-Vt NMOS sits at threshold
+   there and its conductance falls 37 times while the PMOS's falls 1.5
+   times. S_BN is now a 30 um PMOS at L = 0.35 um in six fingers and a
+   5 um NMOS at L = 0.5 um, whose channel charges cancel at tt, and it
+   reads 916 ohm at ss_cold against 420 ohm at tt. THB rises about
+   0.25 ns before TH falls, so the PMOS's charge reaches GN first and the
+   CS current steps for about 0.2 ns at the hand-over (8.8 % at ff_hot).
+
+Metal1 area on a one-finger switch
+   Drawing S_BN and S_BP through the multi-finger strap and gate
+   routines left a 0.31 by 0.23 um bottom bar on S_BP's single-finger
+   devices, under the kit's 0.083 um2 metal1 minimum. The loop adds the
+   0.29 by 0.3 um pad the old drawing had.
 

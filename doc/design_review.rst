@@ -446,7 +446,13 @@ judges every row at every corner is named in the README.
      - S_BN read 0.41 kohm at tt and 4.9 kohm at ss_cold, about R_BN
        itself, so it did not short R_BN while the CS lines charged.
      - the charge-state short is not one
-     - S_BN_FIX
+     - S_BN's PMOS carries it at ss_cold, where the low-Vt NMOS sits at
+       threshold: a low-Vt PMOS of 30 um at L = 0.35 um in six fingers,
+       with a 5 um NMOS at L = 0.5 um whose channel charge cancels the
+       PMOS's at tt. It reads 420 ohm at tt and 916 ohm at ss_cold (979
+       ohm at worst in 20 samples), so it shorts R_BN. Its larger gate
+       load moved the nominal balance by 0.02 dB and the hand-over
+       step raised the wake overshoot to 8.8 percent at ff_hot (row 10).
      - op bench, rows s_bn_ron and s_bn_ron_mismatch (at most three times
        the tt figure), s_bn_overdrive and s_bn_overdrive_mismatch
    * - E6
