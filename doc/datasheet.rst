@@ -28,12 +28,13 @@ Every figure below names the run that made it and its source:
   runs.
 
 Unless a row says otherwise, the figures come from one ``bash .ci/run``
-on a clean clone of commit 40600cf (15 min 53 s), read from its
+on a clean clone of commit 6fba125 (16 min 42 s), read from its
 build/signoff/iris_lna/spec/values.csv and its run folders. Every row of
-that run is met but the plan's 0.5 dB goal for nominal balance, which
-stands open; the README gives the run's verdict and the faults. The model's sweeps (linearity, below) come from
-``make sweeps`` on commit 43f6fcf, before this revision of the core and
-bias, and were not run again.
+that run is met but two rows of our own on the CS current with mismatch,
+its spread at tt and its range at ss_cold and ff_hot, which stand open;
+the README gives the run's verdict and the faults. The model's sweeps
+(linearity, below) come from ``make sweeps`` on commit 43f6fcf, before
+this revision of the core and bias, and were not run again.
 
 The corners are those of the specification: tt at 1.8 V and 27 C; ss at
 1.62 V, -40 C with resistors and capacitors high (ss_cold) and at 85 C with
@@ -156,44 +157,44 @@ the specification's limit, a limit of the project's own (own) or none.
      - Limit
      - Source, bench
    * - Gain, RFIN pin to differential output, lowest from 0.4 to 2.0 GHz
-     - 14.82
-     - 16.13
-     - 17.45
+     - 14.54
+     - 15.88
+     - 17.27
      - dB
      - at least 12
      - extracted, ac
    * - Gain at 1 GHz
-     - 16.69
-     - 18.03
-     - 19.24
+     - 16.44
+     - 17.82
+     - 19.12
      - dB
      -
      - extracted, ac
    * - Gain at 1 GHz, -30 dBm tone, after wake-up
-     - 16.68
-     - 18.02
-     - 19.24
+     - 16.43
+     - 17.81
+     - 19.11
      - dB
      - at least 12
      - extracted, func (whole macro)
    * - Lowest gain from 0.4 to 2.0 GHz with mismatch
-     - 14.54
+     - 14.34
      -
-     - 17.62
+     - 17.43
      - dB
      - at least 12
      - extracted, ac, 100 samples
    * - S11 through the bond wire, highest from 0.4 to 2.0 GHz
-     - -10.16
-     - -9.67
-     - -9.10
+     - -10.15
+     - -9.71
+     - -9.20
      - dB
      - at most -7
      - extracted, ac
    * - Noise figure at 1 GHz
-     - 2.73
-     - 3.62
-     - 4.63
+     - 2.77
+     - 3.68
+     - 4.72
      - dB
      - at most 5 (3.5 at tt, stretch, missed)
      - extracted, noise (.noise)
@@ -212,9 +213,9 @@ the specification's limit, a limit of the project's own (own) or none.
      - at most 5, 5, 20 (own)
      - drawn feeds, noise
    * - IIP3, tones at 1.0 and 1.1 GHz
-     - +5.67
-     - +6.65
-     - +7.16
+     - +5.08
+     - +6.28
+     - +6.60
      - dBm
      - at least -12
      - extracted, iip3
@@ -234,22 +235,22 @@ the specification's limit, a limit of the project's own (own) or none.
      - model, make sweeps of commit 43f6fcf (before this revision)
    * - Supply power, both pins, active, 1.8 V, 27 C
      -
-     - 16.69
+     - 12.96
      -
      - mW
-     - at most 18
-     - extracted, power (VDDA 9.27 mA, VDDD 0.72 uA)
+     - at most 18; at most 14 (own)
+     - extracted, power (VDDA 7.20 mA, VDDD 0.72 uA)
    * - Supply power, as above
      -
-     - 16.69
+     - 12.96
      -
      - mW
      - at most 18
-     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on commit 40600cf
+     - schematic, ``signoff sim signoff/iris_lna.toml power --corner tt --schematic`` on commit 6fba125
    * - Supply current in power-down, both pins, 1.98 V, 85 C, CLK running
      - 0.42
-     - 0.62
-     - 2.01
+     - 0.56
+     - 1.53
      - uA
      - at most 5
      - extracted, pdown (routed sequencer as kit transistors)
@@ -268,128 +269,163 @@ the specification's limit, a limit of the project's own (own) or none.
      - at most 300
      - extracted, wake (PD just after and just before a CLK edge)
    * - Settling ahead of READY
-     - 19.9
-     - 41.6
-     - 47.8
+     - 11.6
+     - 19.7
+     - 33.3
      - ns
      - at least 0 (own)
      - extracted, wake
    * - CS current overshoot during wake-up
-     - 1.85
-     - 2.48
-     - 3.35
+     - 2.17
+     - 5.28
+     - 8.85
      - %
      - at most 10
      - extracted, wake
    * - Output common-mode error after a supply ramp
-     - 0.74
-     - 0.74
-     - 5.51
+     - 0.69
+     - 0.82
+     - 5.20
      - mV
      - at most 20
      - extracted, startup
    * - Largest offset of OUTP or OUTN from the common-mode target with mismatch
-     - 0.48
+     - 0.56
      -
-     - 18.39
+     - 13.68
      - mV
      - at most 20 (own)
      - extracted, op, 100 samples
    * - Active power, both pins, from the operating point
-     - 13.36
-     - 16.78
-     - 20.40
+     - 10.82
+     - 13.05
+     - 15.44
      - mW
      -
-     - extracted, op
+     - extracted, op (VDDA with the IREF current); at most 13.99 in 20 samples at tt, against 14 (own)
    * - CS current I_CS
-     - 4.39
-     - 5.01
-     - 5.58
+     - 4.32
+     - 4.68
+     - 5.03
      - mA
      - tt's within 15% (own)
      - extracted, op
    * - I_CS over the CG current I_CG
-     - 3.83
-     - 3.87
-     - 3.92
+     - 3.88
+     - 3.88
+     - 3.90
      -
      - tt's within 10% (own)
      - extracted, op
+   * - I_CS with mismatch
+     - 3.95
+     -
+     - 5.48
+     - mA
+     - tt's within 15% (own, open)
+     - extracted, op, 100 samples; 2 outside
+   * - Spread of I_CS with mismatch, sigma over mean, tt
+     -
+     - 4.8
+     -
+     - %
+     - at most 2.5 (own, open)
+     - extracted, op, 20 samples (3.8 in 300 samples, signoff sim on commit 27bf73c)
    * - OTA tail \|VDS\| above VDSAT
-     - 105
-     - 236
-     - 360
+     - 102
+     - 225
+     - 345
      - mV
      - at least 50 (own)
-     - extracted, op; 89 mV with mismatch, 72 mV at ss, 1.62 V, -40 C, low passives
+     - extracted, op; 92 mV with mismatch, 70 mV at ss, 1.62 V, -40 C, low passives
    * - Lowest overdrive of S_OUT, S_G, S_F and S_R, each at its working level
-     - 0.365
-     - 0.782
-     - 1.211
+     - 0.380
+     - 0.827
+     - 1.273
      - V
      - at least 0.1 (own)
-     - extracted, op; 0.325 V with mismatch
+     - extracted, op; 0.270 V with mismatch
    * - S_G on-resistance
-     - 408
-     - 624
-     - 1052
+     - 390
+     - 589
+     - 996
      - ohm
      - at most 2078 (own)
      - extracted, op
    * - S_R on-resistance
-     - 1068
-     - 1639
-     - 2781
+     - 1014
+     - 1545
+     - 2634
      - ohm
      - at most 5488 (own)
      - extracted, op
    * - S_BN overdrive at the VBN level
-     - 0.156
-     - 0.305
-     - 0.625
+     - 0.135
+     - 0.356
+     - 0.664
      - V
      - at least 0.1 (own)
-     - extracted, op; 0.133 V with mismatch
+     - extracted, op; 0.122 V with mismatch
+   * - S_BN on-resistance
+     - 271
+     - 420
+     - 916
+     - ohm
+     - at most 1258 (own)
+     - extracted, op; 979 ohm at ss_cold with mismatch
    * - Output gain imbalance at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
-     - 0.06
-     - 0.12
-     - 0.92
+     - 0.08
+     - 0.11
+     - 0.93
      - dB
-     - at most 1.0 (own); the plan's 0.5 is open
+     - at most 1.0 (own); the plan's 0.5 (stretch, missed)
      - extracted, balance
    * - Output phase error at 1 GHz, nominal, untrimmed, -40, 27 and 85 C
-     - 0.08
-     - 0.47
-     - 2.96
+     - 0.24
+     - 0.34
+     - 2.89
      - deg
      - at most 5 (own)
      - extracted, balance
    * - Replica-bias loop phase margin
-     - 89.7
-     - 95.0
-     - 95.0
+     - 88.7
+     - 93.7
+     - 93.7
      - deg
      - at least 45
      - extracted, loop
+   * - VBN servo phase margin, active state
+     - 84.2
+     - 86.8
+     - 90.6
+     - deg
+     - at least 60 (own)
+     - extracted, servo; 89.9 deg at ss_cold with mismatch
+   * - VBN servo phase margin, charge state (S_BN closed)
+     - 89.5
+     - 93.1
+     - 100.4
+     - deg
+     - at least 60 (own)
+     - extracted, servo; 100.0 deg at ss_cold with mismatch
    * - Output gain imbalance at 1 GHz, mismatch, untrimmed, tt
-     - 0.01
+     - 0.00
      -
-     - 0.38
+     - 0.34
      - dB
      - at most 0.5 (stretch)
      - extracted, balance, 20 samples
    * - Output phase error at 1 GHz, mismatch, untrimmed, tt
-     - 0.03
+     - 0.01
      -
-     - 1.15
+     - 0.82
      - deg
      - at most 5 (stretch)
      - extracted, balance, 20 samples
    * - Model gain at 1 GHz against the transistors
      - 0.005
      - 0.005
-     - 0.006
+     - 0.023
      - dB
      - at most 0.5
      - model and extracted, model
@@ -426,7 +462,7 @@ Curves
 Gain from the RFIN pin to the differential output, S11 through the bond
 wire and the noise figure against a 290 K source, over the band at the five
 corners (extracted; gain and S11 from the ac bench, noise figure from the
-model bench's .noise points, both of the CI run of commit 40600cf):
+model bench's .noise points, both of the CI run of commit 6fba125):
 
 .. image:: band.png
 
@@ -437,7 +473,8 @@ below):
 .. image:: linearity.png
 
 Wake-up at tt on the whole macro (extracted core, sequencer in d_cosim,
-wake bench of the CI run of commit 40600cf). PD falls at 30.45 ns, just after a CLK edge:
+wake bench of the CI run of commit 6fba125). PD falls at 30.45 ns, just after a CLK edge. The
+short step at 250 ns is S_BN's hand-over as the trim takes over:
 
 .. image:: wake.png
 

@@ -36,7 +36,7 @@ lna_core is drawn in Magic and every bench simulates its extracted netlist (capa
 the drawn gate resistance of its RF devices added by `layout/gate.tcl` from the feeds that the layout
 script describes. lna_bias and lna_cmfb are still schematics with estimated wire loads between the
 blocks, which is why signoff's table says "met on the schematic" for every row. The figures below
-come from one `bash .ci/run` on a clean clone of commit 40600cf, read from its
+come from one `bash .ci/run` on a clean clone of commit 6fba125, read from its
 build/signoff/iris_lna/spec/values.csv and run folders, at the five corners of the specification
 (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and 85 C, with resistors and capacitors
 high when cold and low when hot). Later commits changed documents only. Worst is the worst corner's
@@ -47,60 +47,74 @@ curves.
 
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 14.82 dB | ss_hot | ac | extracted core, gate feeds |
-| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -9.10 dB | ff_cold | ac | extracted core, gate feeds |
-| Noise figure at 1 GHz | at most 5 dB | 4.63 dB | ss_hot | noise | extracted core, gate feeds |
-| Noise figure at 1 GHz, typical (stretch, missed) | at most 3.5 dB | 3.62 dB | tt | noise | extracted core, gate feeds |
+| Gain, RFIN to differential output, 0.4 to 2.0 GHz | at least 12 dB | 14.54 dB | ss_hot | ac | extracted core, gate feeds |
+| S11 through the bond wire, 0.4 to 2.0 GHz | at most -7 dB | -9.20 dB | ff_cold | ac | extracted core, gate feeds |
+| Noise figure at 1 GHz | at most 5 dB | 4.72 dB | ss_hot | noise | extracted core, gate feeds |
+| Noise figure at 1 GHz, typical (stretch, missed) | at most 3.5 dB | 3.68 dB | tt | noise | extracted core, gate feeds |
 | Noise figure cost of the drawn gate resistance (project row) | at most 0.2 dB | 0.14 dB | ff_hot | noise | extracted core, with and without gate feeds |
 | Gate resistance of M_CSN, M_CSP, M_CG (project rows) | at most 5, 5, 20 ohm | 3.96, 2.47, 14.95 ohm | drawn | noise | layout's feed description |
-| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +5.7 dBm | ss_hot | iip3 | extracted core, gate feeds |
-| Supply power, both pins, active | at most 18 mW | 16.69 mW | tt | power | extracted core, gate feeds |
-| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 2.01 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
+| IIP3, 1.0 and 1.1 GHz tones, 40 ns record after settling | at least -12 dBm | +5.1 dBm | ss_hot | iip3 | extracted core, gate feeds |
+| Supply power, both pins, active | at most 18 mW | 12.96 mW | tt | power | extracted core, gate feeds |
+| Supply power, active, budget of this revision (project row) | at most 14 mW | 12.96 mW; 13.99 mW with mismatch (VDDA and IREF, op) | tt | power, op | extracted core, gate feeds |
+| Power-down current, both pins, 1.98 V, 85 C, CLK running | at most 5 uA | 1.53 uA | ff process | pdown | extracted core, routed sequencer as kit transistors |
 | Edges of the gated clock in power-down (project row) | at most 0 | 0 | every corner | pdown | routed sequencer as kit transistors |
 | Wake-up to CS current within 3% and common mode within 20 mV | at most 300 ns | 240 ns | ss_cold | wake | extracted core, gate feeds |
-| CS current overshoot during wake-up | at most 10% | 3.4% | ff_hot | wake | extracted core, gate feeds |
-| READY after settling (project row) | at least 0 ns | 19.9 ns | ff_hot | wake | extracted core, gate feeds |
-| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.7 dB | ss_hot | func | extracted core, gate feeds |
-| Replica-bias loop phase margin | at least 45 deg | 89.7 deg | ss_cold | loop | extracted core, gate feeds |
-| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 1.0% | ss_hot | step | extracted core, gate feeds |
-| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 5.5 mV | ff_hot | startup | extracted core, gate feeds |
-| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.38 dB | tt | balance | extracted core, gate feeds |
-| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 1.15 deg | tt | balance | extracted core, gate feeds |
-| Gain imbalance at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 1.0 dB | 0.92 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
-| Phase error at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 5 deg | 2.96 deg | ff_hot, -40 C | balance | extracted core, gate feeds |
-| The plan's 0.5 dB goal for the nominal gain imbalance (project row, open) | at most 0.5 dB | 0.92 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
-| OTA tail \|VDS\| above VDSAT (project row) | at least 50 mV | 105 mV; 89 mV with mismatch; 72 mV at ss, -40 C, low passives | ss_cold | op | extracted core, gate feeds |
-| Mid-rail switch overdrive, S_OUT, S_G, S_F, S_R (project rows) | at least 0.1 V | 0.365 V; 0.325 V with mismatch | ss_cold | op | extracted core, gate feeds |
-| Mid-rail switch on-resistance against tt (project rows) | at most 3 times tt | 1.7 times (S_G 1052 ohm, S_R 2781 ohm) | ss_cold | op | extracted core, gate feeds |
-| S_BN overdrive at VBN (project row) | at least 0.1 V | 0.156 V; 0.133 V with mismatch | ss_cold | op | extracted core, gate feeds |
-| CS current, tt 5.01 mA (project row) | within 15% | 4.39 to 5.58 mA | ss_cold, ff_hot | op | extracted core, gate feeds |
-| CS over CG current, tt 3.87 (project row) | within 10% | 3.83 to 3.92 | ss_cold, ff_hot | op | extracted core, gate feeds |
-| M_CSP headroom with mismatch (project row) | at least 0 V | 0.11 V | ss_hot | op | extracted core, gate feeds |
-| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 18.4 mV | ff_cold | op | extracted core, gate feeds |
-| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.006 dB | ss_cold | model | model, and extracted core with gate feeds |
+| CS current overshoot during wake-up | at most 10% | 8.8% | ff_hot | wake | extracted core, gate feeds |
+| READY after settling (project row) | at least 0 ns | 11.6 ns | ss_cold | wake | extracted core, gate feeds |
+| Whole-macro gain at 1 GHz after wake-up | at least 12 dB | 16.4 dB | ss_hot | func | extracted core, gate feeds |
+| Replica-bias loop phase margin | at least 45 deg | 88.7 deg | ss_hot | loop |
+| VBN servo phase margin, active and charge state (project rows) | at least 60 deg | 84.2 and 89.5 deg; 89.9 and 100.0 deg with mismatch at ss_cold | ff_hot | servo | extracted core, gate feeds | extracted core, gate feeds |
+| VBP overshoot after a 50 uA step into OUTN (project row) | at most 10% | 1.3% | ss_hot, -40 C | step | extracted core, gate feeds |
+| Common-mode error after a supply ramp, fast charge off | at most 20 mV | 5.2 mV | ff_hot | startup | extracted core, gate feeds |
+| Gain imbalance at 1 GHz, mismatch (stretch) | at most 0.5 dB | 0.34 dB | tt | balance | extracted core, gate feeds |
+| Phase error at 1 GHz, mismatch (stretch) | at most 5 deg | 0.82 deg | tt | balance | extracted core, gate feeds |
+| Gain imbalance at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 1.0 dB | 0.93 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
+| Phase error at 1 GHz, nominal, -40, 27 and 85 C (project row) | at most 5 deg | 2.89 deg | ff_hot, -40 C | balance | extracted core, gate feeds |
+| The plan's 0.5 dB goal for the nominal gain imbalance (stretch, missed) | at most 0.5 dB | 0.93 dB | ff_hot, -40 C | balance | extracted core, gate feeds |
+| OTA tail \|VDS\| above VDSAT (project row) | at least 50 mV | 102 mV; 92 mV with mismatch; 70 mV at ss, -40 C, low passives | ss_cold | op | extracted core, gate feeds |
+| Mid-rail switch overdrive, S_OUT, S_G, S_F, S_R (project rows) | at least 0.1 V | 0.380 V; 0.270 V with mismatch | ss_cold | op | extracted core, gate feeds |
+| Mid-rail switch on-resistance against tt (project rows) | at most 3 times tt | 1.7 times (S_G 996 ohm, S_R 2634 ohm) | ss_cold | op | extracted core, gate feeds |
+| S_BN overdrive at VBN (project row) | at least 0.1 V | 0.135 V; 0.122 V with mismatch | ss_cold | op |
+| S_BN on-resistance against tt, 420 ohm (project rows) | at most 3 times tt | 916 ohm; 979 ohm with mismatch | ss_cold | op | extracted core, gate feeds | extracted core, gate feeds |
+| CS current, tt 4.68 mA (project row) | within 15% | 4.32 to 5.03 mA | ss_cold, ff_hot | op |
+| CS current with mismatch (project row, open) | within 15% of tt | 3.95 to 5.48 mA, 2 of 100 outside | ss_cold, ff_hot | op |
+| CS current spread, sigma over mean at tt (project row, open) | at most 2.5% | 4.8% (20 samples) | tt | op | extracted core, gate feeds |
+| CS over CG current, tt 3.885 (project row) | within 10% | 3.88 to 3.90; 3.59 to 4.19 with mismatch | ss_cold, ff_hot | op | extracted core, gate feeds |
+| M_CSP headroom with mismatch (project row) | at least 0 V | 0.10 V | ss_hot | op | extracted core, gate feeds |
+| OUTP or OUTN offset from VCMT, mismatch (project row) | at most 20 mV | 13.7 mV | ff_hot | op | extracted core, gate feeds |
+| Model gain against the transistors at 1 GHz | at most 0.5 dB | 0.023 dB | ss_cold | model | model, and extracted core with gate feeds |
 | Sequencer testbench failures | 0 | 0 | | seq_tb | RTL in Icarus |
 | Unknown sequencer outputs after reset | 0 | 0 | | seq_tb | RTL in Icarus |
 | Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9.20 ns | slow | seq_flow | routed |
 | Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.17 ns | fast | seq_flow | routed |
 | Sequencer detailed-route violations | 0 | 0 | | seq_flow | routed |
 
-Active power at the five corners, from the same run's op bench, is 16.78 mW at tt, 13.36 at
-ss_cold, 14.67 at ss_hot, 18.81 at ff_cold and 20.40 at ff_hot (both pins, extracted core); the
-specification states its power limit at tt. On the schematic (`signoff sim signoff/iris_lna.toml
-power --corner tt --schematic` on commit 40600cf) the power row reads 16.69 mW, as extracted; CI
-judges it on the extracted core only. In
-power-down at ff and 85 C, 1.56 uA of the 2.01 uA flows on VDDA and 0.45 uA on VDDD through the
-routed sequencer, its clock gate and buffers. The run ends SIGNOFF OPEN: every row is met but the
-plan's 0.5 dB goal for nominal balance, which stands in `signoff/pending` with its recorded
-attempts (the design review, G4, and the design notes say what limits it), and all three planted
-faults are caught: the swapped OTA inputs (start-up row), a copy of M_CSN drawn as one finger in
-place of six under the VBN servo (ics row) and swapped CS line steps in the sequencer (its
-testbench); in the core's own configuration a missing via on M_CG's drain is caught by LVS. CI prints
-the open list.
+Active power at the five corners, from the same run's op bench (VDDA with the IREF current), is
+13.05 mW at tt, 10.82 at ss_cold, 11.45 at ss_hot, 14.65 at ff_cold and 15.44 at ff_hot; the
+power bench, both pins and the sequencer running, reads 12.96 mW at tt, where the specification
+states its power limit. On the schematic (`signoff sim signoff/iris_lna.toml power --corner tt
+--schematic` on commit 6fba125) it reads 12.96 mW as well; CI judges it on the extracted core only.
+VBP0's preset sink and the servo's slew helper run only while FC is high,
+so none of that is in these figures. In power-down at ff and 85 C, 1.09 uA of the 1.53 uA flows on
+VDDA and 0.45 uA on VDDD through the routed sequencer, its clock gate and buffers. The run ends
+SIGNOFF OPEN, 64 of 66 rows met. The two open rows are the CS current's spread with mismatch
+(sigma over mean 4.8 % at tt against 2.5 %) and the CS current with mismatch, 2 of 100 samples
+outside 15 % of the tt figure (3.95 mA at ss_cold, 5.48 mA at ff_hot). Both stand in
+`signoff/pending`, with three recorded attempts in `doc/attempts/`: the servo's copy of M_CSN must
+run at M_CSN's length and current density, so its spread falls only with its current, and a copy
+that meets 2.5 % breaks the 14 mW budget. All three planted faults are caught: the swapped OTA
+inputs (start-up row), a copy of M_CSN drawn as one finger in place of twelve under the VBN servo
+(ics row) and swapped CS line steps in the sequencer (its testbench); in the core's own
+configuration a missing via on M_CG's drain is caught by LVS. CI prints the open list.
 
-The gate resistance costs 0.11 to 0.14 dB of noise figure over the corners. The redraw that keeps it
-small (2 um fingers in rows, wide centre-fed bars) moved the nominal balance, which was re-centred
-with 18 CS reference units and a CG current of 1.29 mA; the design notes say what moved and why.
+This revision cut the bias to what the running macro needs and moved the CS current's contributors
+(long reference mirrors, a servo without source degeneration, a 1/10 copy, a 1/20 CS replica, and
+the core 7 % lower to pay for the copy). S_BN is now a wide low-Vt PMOS with a long NMOS, 916 ohm at
+ss_cold against 420 ohm at tt, so it shorts R_BN while the CS lines charge; its hand-over step is
+the 8.8 % wake overshoot at ff_hot. The design notes give the budget and what each change cost.
+The model bench's own wake-up block run, which starts IREF with the release, settles at 320 ns at
+ss_cold; it has no row, and the macro's wake bench, with IREF on, settles 11.6 ns before READY
+there.
 
 `make sweeps` was not run on this revision; the model's sweeps in the datasheet are of commit
 43f6fcf.
