@@ -586,7 +586,7 @@ offset help.
      - 3.6 %
 
 With the resistors the 300-sample figure is 3.8 % and the row's 20
-samples read 4.5 %, against 2.5 %. The copy must run at M_CSN's length
+samples read 4.8 % in CI, against 2.5 %. The copy must run at M_CSN's length
 and current density, so its sigma falls only with the square root of its
 current, and a copy that meets the budget costs more than the 14 mW row
 allows. That row and the CS current with mismatch at ss_cold and ff_hot
@@ -629,6 +629,12 @@ L = 0.5 um, with one unit in series with C_VBN for a zero near 300 MHz.
 The core runs 7 % lower than before (VBCG mirror 2.4:1), which pays for
 the 1/10 copy. In single runs the lowest gain fell 0.27 dB (ss_hot), S11
 improved 0.15 dB (ff_cold) and NF rose 0.06 dB (ss_hot).
+
+The model bench's own wake-up block run starts IREF with the release,
+and at ss_cold its CS current now settles 320 ns after release, because
+the longer reference mirrors start later from a cold IREF. No row reads
+that run's settling. The macro's wake bench, with IREF running as on the
+board, settles 11.6 ns before READY at ss_cold (CI of 6fba125).
 
 Failures met and their fixes
 ----------------------------

@@ -415,7 +415,7 @@ judges every row at every corner is named in the README.
        went to L = 2 and 1 um (3.2 to 1.1 percent), the servo lost its
        source degeneration (3.9 to 1.5 percent) and the copy went to
        1/10 (3.8 to 2.7 percent). I_CS now spreads 3.8 percent in 300
-       samples at tt and 4.5 percent in the row's 20, against 2.5.
+       samples at tt and 4.8 percent in the row's 20 in CI, against 2.5.
      - op bench, rows ics_mismatch and cs_cg_ratio_mismatch (20 samples,
        every corner) and ics_spread (sigma over mean, tt); ics_spread and
        ics_mismatch stand in signoff/pending with three attempt records
