@@ -89,7 +89,7 @@ XCCS NCS VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * conductance. Ron at ss, -40 C is then 2.2 times the tt figure, against
 * 12 times for the 4 um pair at L = 0.15 um.
 * THB rises about 0.25 ns before TH falls, so the PMOS's charge reaches GN
-* first. The CS current spikes for about 0.2 ns at the hand-over, 7% at
+* first. The CS current spikes for about 0.2 ns at the hand-over, 9% at
 * ff, 85 C, and the wake bench reads its settling at that edge. The pair
 * also loads GN a little more, 0.02 dB of CS gain.
 XSBN VBN TH GN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
