@@ -39,7 +39,7 @@ blocks, which is why signoff's table says "met on the schematic" for every row. 
 come from one `bash .ci/run` on a clean clone of commit 6fba125, read from its
 build/signoff/iris_lna/spec/values.csv and run folders, at the five corners of the specification
 (tt; ss at 1.62 V with -40 C and 85 C; ff at 1.98 V with -40 C and 85 C, with resistors and capacitors
-high when cold and low when hot). Later commits changed documents only. Worst is the worst corner's
+high when cold and low when hot). Later commits changed documents, one comment and the open list only. Worst is the worst corner's
 value, and mismatch rows take 20 fixed-seed samples at each corner. `make check` writes the run's
 report to build/signoff/iris_lna/report.json and its table to build/signoff/iris_lna/spec/table.md.
 `doc/datasheet.rst` gives minimum, typical and maximum for each figure, the model's sweeps and the
