@@ -29,18 +29,7 @@ XMFL vdda s nfl 0 sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12
 XRFL nfl 0 0 sky130_fd_pr__res_high_po_0p35 l=18
 
 * the wire loads of lna_analog
-CWVBCG vbcg 0 20f
-CWVBN vbn 0 20f
-CWVBP vbp 0 20f
-CWVBP0 vbp0 0 10f
-CWFC fc 0 15f
-CWFCB fcb 0 15f
-CWTIE tie 0 15f
-CWTIEB tieb 0 15f
-CWTH th 0 15f
-CWTHB thb 0 15f
-CWPD pd 0 15f
-CWPDB pdb 0 15f
+.include env/wire_loads.spice
 
 .control
 set num_threads=1

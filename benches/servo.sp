@@ -29,18 +29,7 @@ CINJ vbnc inj 1
 VINJ inj 0 dc 0 ac 1
 
 * the wire loads of lna_analog
-CWVBCG vbcg 0 20f
-CWVBN vbn 0 20f
-CWVBP vbp 0 20f
-CWVBP0 vbp0 0 10f
-CWFC fc 0 15f
-CWFCB fcb 0 15f
-CWTIE tie 0 15f
-CWTIEB tieb 0 15f
-CWTH th 0 15f
-CWTHB thb 0 15f
-CWPD pd 0 15f
-CWPDB pdb 0 15f
+.include env/wire_loads.spice
 
 .control
 set num_threads=1
