@@ -76,11 +76,12 @@ Pins
    * - RST_N
      - input
      - VDDD
-     - asynchronous reset, active low
+     - asynchronous reset, active low. The sequencer has no power-on
+       reset, so PD must be held high or RST_N low until VDDD has come up.
    * - READY
      - output
      - VDDD
-     - high once the bias current and the output common mode have settled
+     - raised 220 or 240 ns after PD falls (see PD, CLK and READY)
    * - VDDA, VDDD
      - supply
      -
@@ -589,10 +590,14 @@ PD, CLK and READY
    is held in reset and a kit clock gate stops the internal clock, so CLK
    may keep running. READY falls as soon as PD rises. After PD falls, READY
    rises 220 ns later when PD fell just before a CLK edge and 240 ns later
-   when it fell just after one, and the bias and the output common mode
-   have settled before it at every corner. RST_N low has the same effect
-   as PD high on the sequencer, and it must be high for the macro to wake.
-   The outputs must not be used before READY.
+   when it fell just after one. Without mismatch the bias current and the
+   output common mode have settled before READY at every corner. With
+   mismatch they can still be settling when READY rises, as seen failing
+   at ss, 1.62 V, -40 C and at ff, 1.98 V, 85 C. RST_N low has the same
+   effect as PD high on the sequencer, and it must be high for the macro
+   to wake. The sequencer has no power-on reset, so PD must be held high
+   or RST_N low until VDDD has come up. The outputs must not be used
+   before READY.
 
 Output common mode
    OUTP and OUTN sit at the same DC level, near VDDA - 0.56 V, and must be

@@ -173,8 +173,8 @@ the last `make check` and `make sweeps`, and needs matplotlib for Python 3
 | IREF | input | 50 uA into the pin; grounded inside in power-down |
 | PD | input | power-down, active high, asynchronous to CLK |
 | CLK | input | 50 MHz clock; it may keep running in power-down |
-| RST_N | input | asynchronous reset, active low |
-| READY | output | high once the bias and output common mode have settled |
+| RST_N | input | asynchronous reset, active low. The sequencer has no power-on reset, so PD must be held high or RST_N low until VDDD has come up. |
+| READY | output | raised 220 or 240 ns after PD falls (see PD, CLK and READY in the datasheet) |
 | VDDA, VDDD, VSS | supply | 1.62 to 1.98 V; VDDA and VDDD are one rail on separate pins |
 
 ## Files
